@@ -1,0 +1,86 @@
+betal cal: reset, calibrate, then ring the filter with an input step
+
+.include spice/betal.spice
+.include spice/betal_top.spice
+.include spice/betal_core.spice
+.include build/bench/source_noise.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.model betal_logic d_cosim(simulation="$ROOT/build/cosim/betal_cosim.so" delay=10p)
+.model betal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model betal_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+
+xdut inp inn outp outn iref clk rst_n qc2 qc1 qc0 done cal_fail vdd 0 betal
+
+* supply and PTAT reference
+vdd vdd 0 {vdd}
+biref vdd iref i=10u*(temper+273.15)/300.15
+rref vdd iref 10meg
+
+* 50 MHz clock and reset through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+vrst rst_src 0 pulse(0 {vdd} 100n 100p 100p 1 2)
+rrst rst_src rst_n 50
+
+* nominal Q code 4
+rqc2 vdd qc2 50
+rqc1 qc1 0 50
+rqc0 qc0 0 50
+
+* 100 ohm source with its own noise, AC coupled, and a 10 mV step after calibration. With
+* carrier=1 a -30 dBm carrier at 910 MHz (28.3 mV differential EMF) is received from reset and
+* faded out from 2.3 to 2.45 us. An abrupt stop would leave the 10 nF couplings charged, and
+* their 1 us recovery would move the zero crossings of the ring.
+.param carrier=0
+vstp sp 0 pwl(0 0 2.6u 0 2.60005u 5m)
+vstn sn 0 pwl(0 0 2.6u 0 2.60005u -5m)
+bcarp spc sp v={carrier} * 14.14m * sin(2 * pi * 910e6 * time) * max(0, min(1, (2.45u - time) / 150n))
+bcarn snc sn v={-carrier} * 14.14m * sin(2 * pi * 910e6 * time) * max(0, min(1, (2.45u - time) / 150n))
+xnp spc np source_noise_p
+xnn snc nn source_noise_n
+rsp np cp 50
+rsn nn cn 50
+ccp cp inp 10n
+ccn cn inn 10n
+
+* mixer load
+clp outp 0 200f
+cln outn 0 200f
+
+.control
+save done cal_fail outp outn vdd vdd#branch xdut.dac4 xdut.dac3 xdut.dac2 xdut.dac1 xdut.dac0
+tran 20p 2.65u
+let supply = v(vdd)[0]
+let half = supply / 2
+
+meas tran t_done when v(done)=$&half rise=1
+let cal_time_us = (t_done - 100.05n) * 1e6
+meas tran supply_ma avg vdd#branch from=2.45u to=2.59u
+let filter_power_mw = -supply_ma * supply * 1e3
+
+let ring = v(outp) - v(outn)
+meas tran ring_offset avg ring from=2.45u to=2.59u
+let ring_ac = ring - ring_offset
+meas tran t_first when ring_ac=0 rise=1 from=2.601u
+meas tran t_last when ring_ac=0 rise=11 from=2.601u
+let centre_mhz = 10 / (t_last - t_first) / 1e6
+let centre_error_pct = abs(centre_mhz - 915) / 915 * 100
+
+meas tran v_code4 find v(xdut.dac4) at=2.5u
+meas tran v_code3 find v(xdut.dac3) at=2.5u
+meas tran v_code2 find v(xdut.dac2) at=2.5u
+meas tran v_code1 find v(xdut.dac1) at=2.5u
+meas tran v_code0 find v(xdut.dac0) at=2.5u
+let dac_code = 16*(v_code4 gt half) + 8*(v_code3 gt half) + 4*(v_code2 gt half) + 2*(v_code1 gt half) + (v_code0 gt half)
+meas tran v_fail find v(cal_fail) at=2.5u
+let cal_fail_flag = v_fail gt half
+
+echo "cal_time_us = $&cal_time_us"
+echo "filter_power_mw = $&filter_power_mw"
+echo "centre_mhz = $&centre_mhz"
+echo "centre_error_pct = $&centre_error_pct"
+echo "dac_code = $&dac_code"
+echo "cal_fail = $&cal_fail_flag"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""betal, a self-calibrating 915 MHz differential band-pass filter on SKY130."""

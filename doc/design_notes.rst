@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and its fix. Figures come from the
+schematic at the typical corner unless an entry says otherwise. Runs are ``signoff sim
+signoff/betal.toml BENCH --corner tt`` on this project, or scratch ngspice decks of one block
+where the entry says so.
+
+Gyrator and tank
+----------------
+
+PMOS diode of the DAC pushed into triode
+   The first cascode bias put ``vbcasp`` near 0.44 V. The diode device of the DAC was left with
+   0.12 V across it and ``vbp`` fell to 0.54 V, so every PMOS source ran far from its design
+   current. The PMOS threshold of the kit is near 0.97 V at L = 0.5 um, higher than we had
+   assumed. We made the cascode-bias diode weaker (0.5/4 um), which puts ``vbcasp`` about 0.3 V
+   under the unit gate and leaves the main device 0.3 V of drop (scratch deck of the core).
+
+Input pair conductance swamped the tank
+   With L = 0.15 um the PMOS input pair showed 0.21 mS of output conductance on each tank node,
+   more than the gm1 loss it was meant to sit under, and Q at code 4 was 7.6. We moved the pair
+   to L = 0.35 um and W = 40 um, which cut that term to 23 uS and lifted Q at code 4 to 12.2
+   (scratch deck of the core).
+
+Reference pin left floating
+   The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on
+   ``vbn``, so the bench current went nowhere and the whole IP sat at zero current. The diode now
+   sits on ``iref`` itself and the DAC units mirror that node.
+
+Calibration oscillator
+----------------------
+
+Strong-inversion calibration cell
+   A calibration cell built like the Q-cell units (eleven 1.25/0.5 um pairs on 10 uA tails) gave
+   200 mV a side and ran 26 to 36 % below the filter-mode centre. The pair stays linear far
+   beyond the 40 mV we want, so only the gyrator's own compression stops the growth. We made the
+   pair short and wide (L = 0.15 um), so that it runs near weak inversion and compresses early.
+
+Too little negative conductance in the full circuit
+   With three such units (30 uA) the tank did not start in the full circuit, because the sense
+   inputs and the dummy pairs lowered Q at code 4 from 14 to 11.4. An AC run with the cell
+   enabled gave r = 0.87. Six units gave r between 1.13 (code 0) and 1.3 (code 31) but a start-up
+   of 202 ns at code 0. Eight units (80 uA at mid code) start within 89 ns at every code.
+
+Calibration-to-filter offset (open)
+   With eight units the tank swings 43 to 93 mV a side from code 0 to code 31, and the
+   oscillation runs 5.3 to 9.3 % below the filter-mode peak at the same code (startup bench).
+   TARGET takes out the offset at the calibrated code of the typical corner, but the spread over
+   codes is four times the budget of the plan. Attempt 1 was the sizing above. The amplitude is
+   set by the compression of the calibration pair against a loss that itself falls as the
+   frequency drops, and a regulated tail is the next step.
+
+Noise
+-----
+
+Noise figure of the gyrator (open)
+   ``.noise`` gives 37.3 dB, against the stretch limit of 15 dB. M1 and the PMOS source on node X
+   dominate (104 and 58 nV/rtHz at the output, against 1.8 nV/rtHz from each 50 ohm arm), because
+   a current at X reaches the tank amplified by gm2/gm1, about 16 here. Attempt 1 is the present
+   sizing. A larger C_X with a larger gm1 lowers that gain at the cost of Q0.
+
+Benches and logic
+-----------------
+
+Vectors lost between analyses
+   In ngspice control scripts a vector made by ``let`` belongs to the plot of the last analysis,
+   so the supply voltage and the trim results vanished at the next ``ac`` or ``tran``. Values
+   carried across analyses are now ``set`` variables.
+
+Comparisons read as redirects
+   ``let x = a > b`` in a control block is an output redirect, which voided the first cal run.
+   The benches use ``gt``.
+
+Reset test stimulus at time zero
+   The first reset test drove ``rst_n`` low from its declaration. No edge reaches the
+   asynchronous reset flops that way, so nine outputs read X before the first clock edge. The
+   pin now starts undriven and is pulled low at 1 ns, as it is at power-up.

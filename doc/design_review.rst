@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the specification
+and the plan and who worked concrete cases by hand. A second reading of the plan added the
+injection-lock case at the end of the table. This page keeps each finding with the run in this
+project that covers it. Figures are from the schematic at the typical corner, from the runs named
+in the last column, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Calibration where the gyrator is strongly nonlinear: with X swinging four times the tank
+       and up to 150 mV of tank swing, M2 cuts off at ss_cold and the oscillation runs 5 to 39 %
+       below the filter centre, more than TARGET can trim.
+     - serious
+     - Gyrator sized for an X swing near the tank swing (X/tank amplitude 1.03 to 1.10 at tt).
+       The calibration pair is short and wide so it compresses early. Still open: the tank
+       swings 43 to 93 mV and the offset spreads from -5.3 to -9.3 % over the codes, against
+       +-1 % in the plan.
+     - startup bench (tank and X amplitudes, ``osc_mhz``, ``filter_mhz`` and ``offset_pct`` at
+       codes 0, 16 and 31), every corner; cal bench, every corner
+   * - 2
+     - Q, bandwidth and gain fail together at the corner floor (Q0 = 3, r spread 15 %, PTAT
+       bias raising go1 with temperature).
+     - serious
+     - The gm1 loss is made the largest loss and the input pair is moved to L = 0.35 um, so the
+       Q cell tracks most of the loss. Q0 = 6.1, r = 0.47 at code 4 and 0.64 at code 7 at tt.
+     - filter bench (``q0``, ``r_nominal``, ``r_max`` beside gain, bandwidth and S11), every
+       corner; step bench at codes 0, 16 and 31 with 10 mismatch samples
+   * - 3
+     - An NMOS input pair on a 0.45 V tank has no headroom at ss_cold and at ff, 85 C, 1.62 V.
+     - serious
+     - PMOS input pair with its gates at ``vcm`` (0.26 V) from the termination's centre tap and
+       a plain PMOS tail from vdd.
+     - gain row at every corner; the headroom figure is still to be added to the filter bench
+   * - 4
+     - The input pair's fixed current flows in M2, so code 0 loses more current than the square
+       root law expects and one LSB moves f by up to 3.2 %.
+     - moderate
+     - Every DC current into a tank node mirrors the DAC output: gyrator sources, input tail,
+       Q cell and calibration cell all hang on ``vbp``.
+     - the model bench over all 32 codes, not built yet (listed as pending)
+   * - 5
+     - The DAC range has no margin, and code 31 runs above the sense and counter budgets.
+     - moderate
+     - Base of 18 LSB (filter centre 623 MHz at code 0 and 1075 MHz at code 31 at tt, a ratio of
+       1.73). Sense and div4 work to 1.5 GHz, and the counters saturate.
+     - startup bench (``div_ratio`` 0.25 at code 31); logic bench (1.5 GHz and 2 GHz tanks);
+       the model bench for f(0) and f(31) at the corners is not built yet
+   * - 6
+     - CI time has no margin: 165 CPU minutes and a trrandom source stepping through the whole
+       run.
+     - moderate
+     - Source noise is a seeded PWL over the first 600 ns only, the step bench carries no noise,
+       and each bench runs its DAC codes in one run.
+     - cal run time and CI time recorded in the README
+   * - 7
+     - The planted DAC-bit swap can go uncaught when only codes 0, 8, 16, 24 and 31 are compared.
+     - moderate
+     - Plant the dac[3]/dac[4] swap and compare all 32 codes.
+     - comes with the model bench, not built yet (listed as pending)
+   * - 8
+     - A -30 dBm carrier at 910 MHz present at reset release injects about 10 uA a side and can
+       pull a trial oscillation by up to 70 MHz, so the filter ends 5.5 % high with ``cal_fail``
+       low.
+     - serious
+     - After the start step the logic raises ``mute``, which steers the input pair's tail to a
+       fixed-gate dummy pair on the tank until done. The pair stays on during start, because the
+       source noise must start the oscillation.
+     - project row ``centre_carrier``: the cal bench at tt with the carrier present from reset to
+       2.45 us

@@ -1,0 +1,175 @@
+// After reset we turn the tank into an oscillator and binary-search the DAC code, MSB first, so
+// that the divided tank frequency gives the largest count that is not above TARGET half-cycles in
+// a 16-cycle window of clk. Each step sets its trial bit, waits for the DAC to settle, hands the
+// window to the div_clk domain where two counters take the rising and the falling edges, and
+// keeps the bit if their sum is not above TARGET. The sequence runs on clk alone, so it ends after
+// 115 cycles even if the tank never starts, and the filter then goes back to q_code.
+
+module betal_cal #(
+  // The oscillation in calibration runs about 8 % below the filter-mode centre at the typical
+  // corner, so TARGET sits under the 146.4 half-cycles of an exact 915 MHz. It is set from the
+  // typical cal run, the one that centres the error band.
+  parameter int unsigned TARGET = 135
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       div_clk,
+  input  logic [2:0] q_code,
+  output logic [4:0] dac,
+  output logic [2:0] q,
+  output logic       cal_en,
+  output logic       mute,
+  output logic       done,
+  output logic       cal_fail
+);
+
+  localparam logic [4:0] DAC_START     = 5'b10000;
+  localparam logic [2:0] Q_CAL         = 3'd4;
+  localparam logic [4:0] START_CYCLES  = 5'd9;
+  localparam logic [4:0] SETTLE_CYCLES = 5'd2;
+  localparam logic [4:0] WINDOW_CYCLES = 5'd16;
+  localparam logic [4:0] READ_CYCLES   = 5'd3;
+  localparam logic [7:0] TARGET_COUNT  = 8'(TARGET);
+  localparam logic [7:0] MIN_COUNT     = 8'd16;
+
+  typedef enum logic [2:0] {
+    IN_RESET,
+    START,
+    SETTLE,
+    WINDOW,
+    READ,
+    FINISHED
+  } phase_t;
+
+  // Reset release
+  logic [1:0] reset_sync;
+  logic       reset_n_sync;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n_sync = reset_sync[1];
+
+  // Sequencer
+  phase_t     phase;
+  logic [4:0] timer;
+  logic [4:0] trial;
+  logic       window;
+  logic       count_clear;
+  logic       fail_seen;
+  logic [7:0] count_sum;
+  logic       keep_bit;
+  logic       short_count;
+  logic [4:0] code_kept;
+
+  assign keep_bit    = count_sum <= TARGET_COUNT;
+  assign short_count = count_sum < MIN_COUNT;
+  assign code_kept   = keep_bit ? dac : dac & ~trial;
+
+  always_ff @(posedge clk or negedge reset_n_sync) begin
+    if (!reset_n_sync) begin
+      phase       <= IN_RESET;
+      timer       <= '0;
+      trial       <= DAC_START;
+      dac         <= DAC_START;
+      cal_en      <= 1'b0;
+      mute        <= 1'b0;
+      done        <= 1'b0;
+      cal_fail    <= 1'b0;
+      fail_seen   <= 1'b0;
+      window      <= 1'b0;
+      count_clear <= 1'b1;
+    end else begin
+      if (timer != '0) timer <= timer - 5'd1;
+
+      case (phase)
+        IN_RESET: begin
+          phase  <= START;
+          timer  <= START_CYCLES - 5'd1;
+          cal_en <= 1'b1;
+        end
+
+        // Release the counter clear one cycle before the window opens, so the
+        // div_clk side never sees the clear and the window move together.
+        START, SETTLE: begin
+          if (timer == 5'd1) count_clear <= 1'b0;
+          if (timer == '0) begin
+            phase  <= WINDOW;
+            timer  <= WINDOW_CYCLES - 5'd1;
+            window <= 1'b1;
+            mute   <= 1'b1;
+          end
+        end
+
+        WINDOW: begin
+          if (timer == '0) begin
+            phase  <= READ;
+            timer  <= READ_CYCLES - 5'd1;
+            window <= 1'b0;
+          end
+        end
+
+        // For any tank above about 200 MHz the counters have stopped well before
+        // the last read cycle, so the sum is taken across without a synchroniser.
+        READ: begin
+          if (timer == '0) begin
+            fail_seen <= fail_seen | short_count;
+            if (trial[0]) begin
+              phase    <= FINISHED;
+              dac      <= code_kept;
+              cal_en   <= 1'b0;
+              mute     <= 1'b0;
+              done     <= 1'b1;
+              cal_fail <= fail_seen | short_count;
+            end else begin
+              phase       <= SETTLE;
+              timer       <= SETTLE_CYCLES - 5'd1;
+              trial       <= trial >> 1;
+              dac         <= code_kept | (trial >> 1);
+              count_clear <= 1'b1;
+            end
+          end
+        end
+
+        FINISHED: ;
+
+        default: phase <= IN_RESET;
+      endcase
+    end
+  end
+
+  assign q = cal_en ? Q_CAL : q_code;
+
+  // Half-cycle counters
+  // Both counters and their window synchronisers are cleared from clk, because
+  // a stuck div_clk must read zero and never the previous window.
+  logic [1:0] window_rise;
+  logic [1:0] window_fall;
+  logic [6:0] count_rise;
+  logic [6:0] count_fall;
+
+  always_ff @(posedge div_clk or posedge count_clear) begin
+    if (count_clear) begin
+      window_rise <= 2'b00;
+      count_rise  <= '0;
+    end else begin
+      window_rise <= {window_rise[0], window};
+      if (window_rise[1] && count_rise != '1) count_rise <= count_rise + 7'd1;
+    end
+  end
+
+  always_ff @(negedge div_clk or posedge count_clear) begin
+    if (count_clear) begin
+      window_fall <= 2'b00;
+      count_fall  <= '0;
+    end else begin
+      window_fall <= {window_fall[0], window};
+      if (window_fall[1] && count_fall != '1) count_fall <= count_fall + 7'd1;
+    end
+  end
+
+  assign count_sum = {1'b0, count_rise} + {1'b0, count_fall};
+
+endmodule

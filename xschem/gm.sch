@@ -1,0 +1,162 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -180 -300 0 0 {name=p2 lab=inn}
+C {iopin.sym} -60 -300 0 0 {name=p3 lab=tankp}
+C {iopin.sym} 60 -300 0 0 {name=p4 lab=tankn}
+C {ipin.sym} 180 -300 0 0 {name=p5 lab=vcm}
+C {ipin.sym} 300 -300 0 0 {name=p6 lab=vbp}
+C {ipin.sym} 420 -300 0 0 {name=p7 lab=mute}
+C {iopin.sym} 540 -300 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 660 -300 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RP0 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=inp}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=vcm}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+T {three 150 ohm units make the 50 ohm arm} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RP1 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -30 0 1 {name=l4 lab=inp}
+C {lab_pin.sym} 300 30 0 1 {name=l5 lab=vcm}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RP2 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l7 lab=inp}
+C {lab_pin.sym} 600 30 0 1 {name=l8 lab=vcm}
+C {lab_pin.sym} 580 0 0 0 {name=l9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RN0 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -30 0 1 {name=l10 lab=inn}
+C {lab_pin.sym} 900 30 0 1 {name=l11 lab=vcm}
+C {lab_pin.sym} 880 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RN1 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=inn}
+C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=vcm}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RN2 W=5.73 L=1.37 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 1 {name=l16 lab=inn}
+C {lab_pin.sym} 0 230 0 1 {name=l17 lab=vcm}
+C {lab_pin.sym} -20 200 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M1 W=144 L=0.5 nf=36 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 170 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 320 230 0 1 {name=l20 lab=tail}
+C {lab_pin.sym} 280 200 0 0 {name=l21 lab=gmain}
+C {lab_pin.sym} 320 200 0 1 {name=l22 lab=vdd}
+T {36 units, about 300 uA at mid code} 260 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M2 W=40 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 170 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 620 230 0 1 {name=l24 lab=tankn}
+C {lab_pin.sym} 580 200 0 0 {name=l25 lab=inp}
+C {lab_pin.sym} 620 200 0 1 {name=l26 lab=vdd}
+T {gm near 1.5 mS, L=0.35 keeps gds off the tank} 560 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M3 W=40 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 170 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 920 230 0 1 {name=l28 lab=tankp}
+C {lab_pin.sym} 880 200 0 0 {name=l29 lab=inn}
+C {lab_pin.sym} 920 200 0 1 {name=l30 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M4 W=144 L=0.5 nf=36 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 170 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 1220 230 0 1 {name=l32 lab=dtail}
+C {lab_pin.sym} 1180 200 0 0 {name=l33 lab=gdummy}
+C {lab_pin.sym} 1220 200 0 1 {name=l34 lab=vdd}
+T {dummy tail takes the current when muted} 1160 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 W=40 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 370 0 1 {name=l35 lab=dtail}
+C {lab_pin.sym} 20 430 0 1 {name=l36 lab=tankn}
+C {lab_pin.sym} -20 400 0 0 {name=l37 lab=vcm}
+C {lab_pin.sym} 20 400 0 1 {name=l38 lab=vdd}
+T {fixed-gate dummy pair} -40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M6 W=40 L=0.35 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 370 0 1 {name=l39 lab=dtail}
+C {lab_pin.sym} 320 430 0 1 {name=l40 lab=tankp}
+C {lab_pin.sym} 280 400 0 0 {name=l41 lab=vcm}
+C {lab_pin.sym} 320 400 0 1 {name=l42 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 370 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 620 430 0 1 {name=l44 lab=mute_b}
+C {lab_pin.sym} 580 400 0 0 {name=l45 lab=mute}
+C {lab_pin.sym} 620 400 0 1 {name=l46 lab=vdd}
+T {inverter} 560 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M8 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 370 0 1 {name=l47 lab=mute_b}
+C {lab_pin.sym} 920 430 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 880 400 0 0 {name=l49 lab=mute}
+C {lab_pin.sym} 920 400 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 370 0 1 {name=l51 lab=vbp}
+C {lab_pin.sym} 1220 430 0 1 {name=l52 lab=gmain}
+C {lab_pin.sym} 1180 400 0 0 {name=l53 lab=mute_b}
+C {lab_pin.sym} 1220 400 0 1 {name=l54 lab=vss}
+T {pass gate to vbp} 1160 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 570 0 1 {name=l55 lab=vbp}
+C {lab_pin.sym} 20 630 0 1 {name=l56 lab=gmain}
+C {lab_pin.sym} -20 600 0 0 {name=l57 lab=mute}
+C {lab_pin.sym} 20 600 0 1 {name=l58 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 570 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 320 630 0 1 {name=l60 lab=gmain}
+C {lab_pin.sym} 280 600 0 0 {name=l61 lab=mute_b}
+C {lab_pin.sym} 320 600 0 1 {name=l62 lab=vdd}
+T {parks the gate at vdd} 260 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 570 0 1 {name=l63 lab=vbp}
+C {lab_pin.sym} 620 630 0 1 {name=l64 lab=gdummy}
+C {lab_pin.sym} 580 600 0 0 {name=l65 lab=mute}
+C {lab_pin.sym} 620 600 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 570 0 1 {name=l67 lab=vbp}
+C {lab_pin.sym} 920 630 0 1 {name=l68 lab=gdummy}
+C {lab_pin.sym} 880 600 0 0 {name=l69 lab=mute_b}
+C {lab_pin.sym} 920 600 0 1 {name=l70 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 570 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 1220 630 0 1 {name=l72 lab=gdummy}
+C {lab_pin.sym} 1180 600 0 0 {name=l73 lab=mute}
+C {lab_pin.sym} 1220 600 0 1 {name=l74 lab=vdd}
+C {parax_cap.sym} 0 800 0 0 {name=Cwire_tail gnd=vss value=5f m=1}
+C {lab_pin.sym} 0 790 0 1 {name=l75 lab=tail}
+T {estimated wire load} -40 830 0 0 0.2 0.2 {}
