@@ -12,9 +12,10 @@ betal cal: reset, calibrate, then ring the filter with an input step
 
 xdut inp inn outp outn iref clk rst_n qc2 qc1 qc0 done cal_fail vdd 0 betal
 
-* supply and PTAT reference
+* supply and PTAT reference; iref_scale=0 shows the sequence ending with no reference at all
+.param iref_scale=1
 vdd vdd 0 {vdd}
-biref vdd iref i=10u*(temper+273.15)/300.15
+biref vdd iref i={iref_scale}*10u*(temper+273.15)/300.15
 rref vdd iref 10meg
 
 * 50 MHz clock and reset through 50 ohm
@@ -59,13 +60,14 @@ let cal_time_us = (t_done - 100.05n) * 1e6
 meas tran supply_ma avg vdd#branch from=2.45u to=2.59u
 let filter_power_mw = -supply_ma * supply * 1e3
 
+* A failed meas keeps its old value, so the ring is only measured from fresh vectors
 let ring = v(outp) - v(outn)
 meas tran ring_offset avg ring from=2.45u to=2.59u
 let ring_ac = ring - ring_offset
+let t_first = -1
+let t_last = -1
 meas tran t_first when ring_ac=0 rise=1 from=2.601u
 meas tran t_last when ring_ac=0 rise=11 from=2.601u
-let centre_mhz = 10 / (t_last - t_first) / 1e6
-let centre_error_pct = abs(centre_mhz - 915) / 915 * 100
 
 meas tran v_code4 find v(xdut.dac4) at=2.5u
 meas tran v_code3 find v(xdut.dac3) at=2.5u
@@ -78,8 +80,14 @@ let cal_fail_flag = v_fail gt half
 
 echo "cal_time_us = $&cal_time_us"
 echo "filter_power_mw = $&filter_power_mw"
-echo "centre_mhz = $&centre_mhz"
-echo "centre_error_pct = $&centre_error_pct"
+if t_first gt 0
+  if t_last gt t_first
+    let centre_mhz = 10 / (t_last - t_first) / 1e6
+    let centre_error_pct = abs(centre_mhz - 915) / 915 * 100
+    echo "centre_mhz = $&centre_mhz"
+    echo "centre_error_pct = $&centre_error_pct"
+  end
+end
 echo "dac_code = $&dac_code"
 echo "cal_fail = $&cal_fail_flag"
 .endc

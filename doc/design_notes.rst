@@ -50,6 +50,68 @@ Calibration-to-filter offset (open)
    set by the compression of the calibration pair against a loss that itself falls as the
    frequency drops, and a regulated tail is the next step.
 
+Sense and divider
+-----------------
+
+These were found with scratch decks of the sense and div2 chain at the four corners and at ff,
+85 C, 1.62 V.
+
+Preamp gates on the tank
+   The PMOS pair needs 0.95 to 1.0 V of gate drive at ss_cold, so with its gates on a 0.6 V
+   tank and a 1.62 V supply the tail had no room. A PMOS pass device in the mirror gate line did
+   not conduct at the 0.47 V of ``ib`` either. The gates are now AC coupled through 45 fF MIM
+   capacitors and held at vss through 65 kohm, and the pass device is an NMOS.
+
+Self-biased inverter railed
+   The first feedback device was a PMOS with its gate at vss, which cannot conduct near mid-rail
+   with a threshold of 0.9 V. A 65 kohm res_high_po replaced it.
+
+Low preamp gain
+   Diode and cross-coupled NMOS loads put the preamp outputs at 0.79 V, which pushed the input
+   pair into triode for a gain of about 0.3. Poly loads of 8 kohm (0.33 V drop) fixed it.
+
+No inverter gain at ss_cold
+   Vtn plus |Vtp| is about 1.7 V, more than the 1.62 V supply, so the self-biased inverter sits
+   in weak inversion at its trip point and had a gain below 1 at 1.5 GHz. Two self-biased NMOS
+   stages with mirror loads now give it about 350 mV peak.
+
+Disabled divider drew current
+   With the clock parked, internal TSPC nodes floated to mid-rail and drew 33 uA at tt. Weak
+   keepers fixed it. They then slowed div2 until div4 stopped after 40 ns at ss_cold and 1.5 GHz.
+   Widening the TSPC devices to 1.68/1.26 um and lengthening two keepers to L = 4 and 2 um
+   restored it, with margin to 2.0 GHz.
+
+Sense bias drawn in filter mode (open, small)
+   The bias block sinks its 20 uA from the sense ``ib`` diode whether or not the sense is
+   enabled, so 36 uW is spent in filter mode. A switch on that sink, driven by cal_en, will remove
+   it.
+
+Calibration logic
+-----------------
+
+Window constant wrapped
+   The first window length was written as a 4-bit sum of 15 and 1, which wraps to 0. The timer and
+   its constants are 5 bits wide.
+
+d_cosim output delay
+   d_cosim has its own ``delay`` parameter, 1 ns by default, on top of the bridge delays. The
+   model line sets it to 10 ps.
+
+vlnggen exits 0 on a failed build
+   ``ngspice vlnggen`` returned 0 when Verilator failed, so the Makefile checks that the library
+   exists.
+
+Crossings of the ranges
+-----------------------
+
+The filter, startup and cal benches were run once outside CI, through a scratch configuration,
+at ff, 85 C, 1.62 V, at ss, -40 C, 1.62 V with passives low and at ff, -40 C, 1.98 V with passives
+high. Gain, bandwidth, S11 and the calibrated centre hold at all three (centre error 1.50 % and
+1.54 % where the cal bench was run). Start-up at DAC code 0 takes 160 ns at ff, 85 C, 1.62 V, over
+the 150 ns limit (open). At low codes the calibration cell's tail falls with the DAC current, and
+its weak-inversion gm falls faster than the loss it must cancel, so r is lowest there. The least
+headroom there is -49 mV, in the Q-cell tail.
+
 Noise
 -----
 

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 and the plan and who worked concrete cases by hand. A second reading of the plan added the
 injection-lock case at the end of the table. This page keeps each finding with the run in this
 project that covers it. Figures are from the schematic at the typical corner, from the runs named
-in the last column, unless the row says otherwise.
+in the last column, from the ``signoff run`` of this configuration on 2026-12-23, unless the
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +22,11 @@ in the last column, unless the row says otherwise.
        and up to 150 mV of tank swing, M2 cuts off at ss_cold and the oscillation runs 5 to 39 %
        below the filter centre, more than TARGET can trim.
      - serious
-     - Gyrator sized for an X swing near the tank swing (X/tank amplitude 1.03 to 1.10 at tt).
-       The calibration pair is short and wide so it compresses early. Still open: the tank
-       swings 43 to 93 mV and the offset spreads from -5.3 to -9.3 % over the codes, against
-       +-1 % in the plan.
+     - Gyrator sized for an X swing near the tank swing (X over tank amplitude 0.95 to 1.12
+       over codes and corners). The calibration pair is short and wide so it compresses early.
+       Still open and listed: the tank swings 39 to 113 mV a side and the offset runs from -4.4
+       to -9.4 % over codes and corners, against +-1 % in the plan. The centre rows pass at every
+       corner (1.0 to 1.9 %) because the offset at the calibrated code moves less than that.
      - startup bench (tank and X amplitudes, ``osc_mhz``, ``filter_mhz`` and ``offset_pct`` at
        codes 0, 16 and 31), every corner; cal bench, every corner
    * - 2
@@ -32,7 +34,9 @@ in the last column, unless the row says otherwise.
        bias raising go1 with temperature).
      - serious
      - The gm1 loss is made the largest loss and the input pair is moved to L = 0.35 um, so the
-       Q cell tracks most of the loss. Q0 = 6.1, r = 0.47 at code 4 and 0.64 at code 7 at tt.
+       Q cell tracks most of the loss. Over the four corners Q0 is 5.5 to 7.0, r is 0.37 to 0.46
+       at code 4 and 0.59 to 0.72 at code 7, Q at code 4 is 9.4 to 12.8 and the bandwidth 72 to
+       98 MHz.
      - filter bench (``q0``, ``r_nominal``, ``r_max`` beside gain, bandwidth and S11), every
        corner; step bench at codes 0, 16 and 31 with 10 mismatch samples
    * - 3
@@ -40,7 +44,9 @@ in the last column, unless the row says otherwise.
      - serious
      - PMOS input pair with its gates at ``vcm`` (0.26 V) from the termination's centre tap and
        a plain PMOS tail from vdd.
-     - gain row at every corner; the headroom figure is still to be added to the filter bench
+     - filter bench ``headroom_mv`` at every corner: 126 mV at tt, 146 mV at ff_cold, -33 mV
+       at ss_cold and -121 mV at ss_hot, in the Q-cell tail (listed as open); gain row at
+       every corner (11.1 dB at worst)
    * - 4
      - The input pair's fixed current flows in M2, so code 0 loses more current than the square
        root law expects and one LSB moves f by up to 3.2 %.
@@ -51,8 +57,9 @@ in the last column, unless the row says otherwise.
    * - 5
      - The DAC range has no margin, and code 31 runs above the sense and counter budgets.
      - moderate
-     - Base of 18 LSB (filter centre 623 MHz at code 0 and 1075 MHz at code 31 at tt, a ratio of
-       1.73). Sense and div4 work to 1.5 GHz, and the counters saturate.
+     - Base of 18 LSB: the filter centre runs from 646 to 1103 MHz over the codes at tt, f(0) is
+       664 MHz at ff_cold and f(31) is 991 MHz at ss_hot. Sense and div4 work to 1.5 GHz, and
+       the counters saturate.
      - startup bench (``div_ratio`` 0.25 at code 31); logic bench (1.5 GHz and 2 GHz tanks);
        the model bench for f(0) and f(31) at the corners is not built yet
    * - 6
@@ -75,5 +82,6 @@ in the last column, unless the row says otherwise.
      - After the start step the logic raises ``mute``, which steers the input pair's tail to a
        fixed-gate dummy pair on the tank until done. The pair stays on during start, because the
        source noise must start the oscillation.
-     - project row ``centre_carrier``: the cal bench at tt with the carrier present from reset to
-       2.45 us
+     - project row ``centre_carrier``: the cal bench at tt with the carrier present from reset
+       until it fades out at 2.45 us ends on the same code as without it (1.90 % against
+       1.88 %)
