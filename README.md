@@ -9,25 +9,58 @@ its divided cycles against the 50 MHz reference, binary-searches the DAC code an
 filter back to the Q code on its pins.
 
 ```
-                 +------------------------------ betal_top ------------------------------+
- inp, inn ------>| gm: 2 x 50 ohm res_high_po to vcm, PMOS pair ---> tankp = outp, tankn = outn --> outp, outn
- (100 ohm src)   |     (muted onto a dummy pair during the search)       |                 |   (200 fF each)
-                 |  core: gyrator x2, tank MIM, qcell, calcell, dac     |                 |
-                 |  sense (tank to CMOS) --> div2 --> div2 -------------+-----------------|--> div_clk
- iref (10 uA) -->|  bias                                                                  |
-                 +-----------^------------------------------------------------------------+
-                             | dac[4:0], q[2:0], cal_en, mute (sky130_fd_sc_hd__buf_2)
- clk (50 MHz), rst_n, --> betal_cal (SystemVerilog, d_cosim in simulation) --> done, cal_fail
- q_code[2:0], div_clk
+                +--------------------------- betal_top ---------------------------+
+inp, inn ------>| gm: 2 x 50 ohm res_high_po to vcm, PMOS pair --> tankp, tankn --|--> outp, outn
+(100 ohm src)   |     (muted onto a dummy pair during the search)    |            |    (200 fF each)
+                | core: gyrator x2, tank MIM, qcell, calcell, dac    |            |
+                | sense (tank to CMOS) --> div2 --> div2 ------------+------------|--> div_clk
+iref (10 uA) -->| bias                                                            |
+                +----------^------------------------------------------------------+
+                           | dac[4:0], q[2:0], cal_en, mute (sky130_fd_sc_hd__buf_2)
+clk (50 MHz), rst_n, --> betal_cal (SystemVerilog, d_cosim in simulation) --> done, cal_fail
+q_code[2:0], div_clk
 ```
 
 ## Results
 
 Every figure below comes from the schematic (xschem leaves netlisted with junction areas and
-estimated wire loads, hand-written SPICE above them), not from a layout. The run that made each
-is named in the last column.
+estimated wire loads, hand-written SPICE above them), not from a layout. All of them come from
+one run, `signoff run signoff/betal.toml` of 2026-12-23, 05:13 to 05:26 UTC, on the commit that
+added the no-reference rows, at the four locked corners: tt (1.80 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). Where a row is judged at one corner,
+the table says so.
 
-RESULTS_TABLE
+| Row | Limit | Result (worst of the corners) | Status |
+|---|---|---|---|
+| Centre after calibration, tt | at most 4 % | 1.88 % (932 MHz, DAC code 16) | met on the schematic |
+| Centre after calibration | at most 4 % | 1.04 to 1.88 % | met on the schematic |
+| Calibration time after reset | at most 2.5 us | 2.29 us | met |
+| Power in filter mode, tt | at most 20 mW | 1.65 mW | met |
+| Gain at centre | at least 6 dB | 11.1 dB (ss_hot), 13.0 dB at tt | met on the schematic; extracted layout not built |
+| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 71.6 to 97.7 MHz | met on the schematic; extracted layout not built |
+| S11 at 915 MHz | at most -10 dB | -21.7 dB (ff_cold) | met on the schematic; extracted layout not built |
+| Supply rejection, 30 mismatch samples, tt | at least 30 dB | 32.1 dB (sample 24) | met |
+| Step decay, Q code 7, codes 0/16/31, 10 samples | at most 0.5 | 0.30 (ss_cold) | met |
+| Start-up of the calibration oscillation, codes 0/16/31 | at most 150 ns | 82.9 ns (ss_hot, code 0) | met |
+| Centre with a -30 dBm carrier at 910 MHz, tt | at most 4 % | 1.90 % | met (project row) |
+| No reference current, tt | ends by 2.5 us with cal_fail | 2.29 us, cal_fail high, code 31 | met (project rows) |
+| RTL bench of betal_cal | 0 failures | 0 of 191 checks | met |
+| Reset test in Icarus | 0 unknown outputs | 0 | met |
+| Model against transistors | at most 2 % | not built | pending |
+| Setup and hold slack, routing of the logic | 0 ns, 0 | not built | pending |
+| Noise figure, tt (stretch) | at most 15 dB | 37.3 dB, estimated from .noise | missed |
+| Input 1 dB compression, tt (stretch) | at least -30 dBm | -29.2 dBm | met |
+
+The filter bench also prints Q0 (5.5 to 7.0), r at Q code 7 (0.59 to 0.72) and the least
+Vds - Vdsat over the saturated devices, which is 126 mV at tt, 146 mV at ff_cold, and negative at
+ss_cold (-33 mV) and ss_hot (-121 mV) in the Q-cell tail. The calibration oscillation runs 4.4 to
+9.4 % below the filter-mode peak at the same code (startup bench). doc/design_review.rst and
+doc/design_notes.rst give the detail.
+
+![Filter response at tt](doc/filter_response_tt.png)
+
+The plot is drawn by `python3 -m betal.plots` from the filter bench run at tt of the run above
+(trim code 15).
 
 Rows not yet met at every corner, and the parts still to be built, are listed in
 `signoff/pending`, which every `signoff run` prints.
@@ -80,7 +113,11 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 `.ci/run` installs the Python packages and calls `make check`. To work on one bench at one
 corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
-RUN_TIMES
+## Run times
+
+In the run above, on 8 cores with one ngspice thread a run, the cal bench at tt took 6.4 minutes
+and the whole `signoff run` 12.8 minutes. The CI time of a clean clone is in the closing line of
+the section below once measured.
 
 ## Layout of the repository
 
