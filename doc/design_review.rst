@@ -68,7 +68,8 @@ row says otherwise.
      - moderate
      - Source noise is a seeded PWL over the first 600 ns only, the step bench carries no noise,
        and each bench runs its DAC codes in one run.
-     - cal run time and CI time recorded in the README
+     - a clean-clone CI run took 11.8 minutes on 8 cores and the cal bench at tt 6.9 minutes on
+       one thread (README, run times)
    * - 7
      - The planted DAC-bit swap can go uncaught when only codes 0, 8, 16, 24 and 31 are compared.
      - moderate

@@ -115,9 +115,13 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
 ## Run times
 
-In the run above, on 8 cores with one ngspice thread a run, the cal bench at tt took 6.4 minutes
-and the whole `signoff run` 12.8 minutes. The CI time of a clean clone is in the closing line of
-the section below once measured.
+| Run | Wall time |
+|---|---|
+| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23 05:30 to 05:41 UTC | 11.8 minutes (build, 27 tests, `signoff run`) |
+| cal bench at tt within that run, one ngspice thread | 6.9 minutes |
+| `signoff run signoff/betal.toml` of the results above, 8 cores | 12.8 minutes |
+
+The clean-clone run gave the same figures as the table above.
 
 ## Layout of the repository
 
