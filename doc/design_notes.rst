@@ -22,6 +22,14 @@ Input pair conductance swamped the tank
    to L = 0.35 um and W = 40 um, which cut that term to 23 uS and lifted Q at code 4 to 12.2
    (scratch deck of the core).
 
+Q-cell tail in triode
+   The first full filter run at tt gave a headroom of -47 mV in the always-on Q-cell tail. The
+   PMOS pair needed 1.17 V of Vsg above a 0.49 V tank, which left the tail 0.13 V. We lowered the
+   tank to 0.39 V (the common-gate reference resistor from 45 to 33 kohm), doubled the pair width
+   and gave each pair its own well. The margin is now 126 mV at tt and 146 mV at ff_cold, but it
+   is still negative at ss_cold (-33 mV) and ss_hot (-121 mV), because a PMOS pair above the tank
+   and a tail under vdd do not both fit in 1.62 V at the slow corner (open, attempt 1).
+
 Reference pin left floating
    The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on
    ``vbn``, so the bench current went nowhere and the whole IP sat at zero current. The diode now
@@ -132,6 +140,12 @@ Vectors lost between analyses
 Comparisons read as redirects
    ``let x = a > b`` in a control block is an output redirect, which voided the first cal run.
    The benches use ``gt``.
+
+Carrier stopped abruptly
+   The first carrier run stopped the 910 MHz carrier at once at 2.45 us. That left the 10 nF input
+   couplings charged, and their 1 us recovery bent the baseline of the ring, so the same DAC code
+   read 945 MHz instead of 932 MHz. The carrier now fades out over 150 ns, and both runs read the
+   same centre.
 
 Reset test stimulus at time zero
    The first reset test drove ``rst_n`` low from its declaration. No edge reaches the
