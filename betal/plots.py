@@ -7,18 +7,17 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
-from betal.measure import read_wrdata  # noqa: E402
+from betal.measure import Z0_DIFFERENTIAL, magnitude_db, read_wrdata  # noqa: E402
 
 
 def filter_response(folder, output, label):
     figure, (gain_axis, s11_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for code in (0, 4, 7):
         frequency, vectors = read_wrdata(Path(folder) / f"ac_q{code}.txt")
-        gain = 20 * np.log10(np.abs(vectors["vout"] / vectors["vin"]))
+        gain = magnitude_db(vectors["vout"] / vectors["vin"])
         zin = vectors["vin"] / vectors["iin"]
-        s11 = 20 * np.log10(np.abs((zin - 100) / (zin + 100)))
+        s11 = magnitude_db((zin - Z0_DIFFERENTIAL) / (zin + Z0_DIFFERENTIAL))
         gain_axis.plot(frequency / 1e6, gain, label=f"Q code {code}")
         s11_axis.plot(frequency / 1e6, s11, label=f"Q code {code}")
     gain_axis.set_ylabel("vout / vin (dB)")

@@ -51,12 +51,14 @@ Too little negative conductance in the full circuit
    of 202 ns at code 0. Eight units (80 uA at mid code) start within 89 ns at every code.
 
 Calibration-to-filter offset (open)
-   With eight units the tank swings 43 to 93 mV a side from code 0 to code 31, and the
-   oscillation runs 5.3 to 9.3 % below the filter-mode peak at the same code (startup bench).
-   TARGET takes out the offset at the calibrated code of the typical corner, but the spread over
-   codes is four times the budget of the plan. Attempt 1 was the sizing above. The amplitude is
-   set by the compression of the calibration pair against a loss that itself falls as the
-   frequency drops, and a regulated tail is the next step.
+   In the final sizing the tank swings 51 to 97 mV a side from code 0 to code 31 at tt, and the
+   oscillation runs 5.9 to 9.4 % below the filter-mode peak at the same code. Over the four
+   corners the offset spans -4.4 to -9.4 % (startup bench in the ``signoff run`` of 2026-12-23,
+   05:13 UTC). TARGET takes out the offset at the calibrated code of the typical corner, and the
+   centre rows pass at every corner, but the spread over codes is several times the +-1 % of the
+   plan. Attempt 1 was the sizing above. The amplitude is set by the compression of the
+   calibration pair against a loss that itself falls as the frequency drops, and a regulated
+   tail is the next step.
 
 Sense and divider
 -----------------
