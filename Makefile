@@ -8,9 +8,9 @@ CELLS := gm gyrator qcell calcell dac bias sense div2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim demo test check clean
+.PHONY: all netlists cosim demo test check plots clean
 
-all: netlists cosim build/bench/source_noise.spice
+all: netlists cosim build/bench/source_noise.spice build/bench/offset_design.spice
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,24 @@ build/cosim/betal_cosim.so: bench/betal_cosim.v rtl/betal_cal.sv
 build/bench/source_noise.spice: betal/source_noise.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m betal.source_noise > $@
+
+# Every committed PNG comes from here. The filter bench runs at the four locked corners on the
+# schematic.
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold
+FILTER_RUNS := build/signoff/betal.sim.filter/spec/filter
+
+plots: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/betal.toml filter
+	$(PYTHON) -m betal.plots --filter-runs $(FILTER_RUNS) --corners $(PLOT_CORNERS) \
+		--filter-png doc/filter_response.png \
+		--note "filter bench, Q code 4 at the trim code, schematic, $$(git rev-parse --short HEAD)"
+
+# The startup bench judges the calibration offset against the same d that sets TARGET
+build/bench/offset_design.spice: rtl/betal_cal.sv
+	@mkdir -p $(@D)
+	sed -n 's/.*OFFSET_DESIGN_PPM *= *\(-\{0,1\}[0-9]\{1,\}\),.*/.param offset_design_pct = \1e-4/p' $< > $@
+	@grep -q '^.param offset_design_pct = -\{0,1\}[0-9]' $@
 
 demo: all
 	signoff sim signoff/betal.toml cal --corner tt

@@ -39,7 +39,7 @@ module betal_cal_reset_tb;
     #5 rst_n = 1'b1;
     repeat (4) @(negedge clk);
     check_outputs("after release");
-    repeat (120) @(negedge clk);
+    repeat (125) @(negedge clk);
     check_outputs("after done");
 
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -8,10 +8,10 @@ module betal_cal_tb;
   localparam real CLK_PERIOD    = 20.0;
   localparam real WINDOW_NS     = 320.0;
   localparam real STARTUP_NS    = 100.0;
-  localparam int  DONE_EDGE     = 115;
+  localparam int  DONE_EDGE     = 118;
   localparam int  CAL_EN_EDGE   = 3;
-  localparam int  MUTE_EDGE     = 12;
-  localparam int  RUN_EDGES     = 130;
+  localparam int  MUTE_EDGE     = 9;
+  localparam int  RUN_EDGES     = 133;
   localparam int  SEED          = 915;
 
   localparam int SQUARE_LAW = 0;
@@ -108,7 +108,7 @@ module betal_cal_tb;
   endfunction
 
   function automatic bit is_decision_edge(input int index);
-    return index == 31 || index == 52 || index == 73 || index == 94 || index == 115;
+    return index == 34 || index == 55 || index == 76 || index == 97 || index == 118;
   endfunction
 
   // One calibration run

@@ -29,13 +29,13 @@ rqc2 vdd qc2 50
 rqc1 qc1 0 50
 rqc0 qc0 0 50
 
-* 100 ohm source with its own noise, AC coupled, and a 10 mV step after calibration. With
+* 100 ohm source with its own noise, AC coupled, and a 20 mV step after calibration. With
 * carrier=1 a -30 dBm carrier at 910 MHz (28.3 mV differential EMF) is received from reset and
 * faded out from 2.3 to 2.45 us. An abrupt stop would leave the 10 nF couplings charged, and
 * their 1 us recovery would move the zero crossings of the ring.
 .param carrier=0
-vstp sp 0 pwl(0 0 2.6u 0 2.60005u 5m)
-vstn sn 0 pwl(0 0 2.6u 0 2.60005u -5m)
+vstp sp 0 pwl(0 0 2.6u 0 2.60005u 10m)
+vstn sn 0 pwl(0 0 2.6u 0 2.60005u -10m)
 bcarp spc sp v={carrier} * 14.14m * sin(2 * pi * 910e6 * time) * max(0, min(1, (2.45u - time) / 150n))
 bcarn snc sn v={-carrier} * 14.14m * sin(2 * pi * 910e6 * time) * max(0, min(1, (2.45u - time) / 150n))
 xnp spc np source_noise_p
@@ -50,7 +50,7 @@ clp outp 0 200f
 cln outn 0 200f
 
 .control
-save done cal_fail outp outn vdd vdd#branch xdut.dac4 xdut.dac3 xdut.dac2 xdut.dac1 xdut.dac0
+save done cal_fail outp outn vdd vdd#branch xdut.div_clk xdut.dac4 xdut.dac3 xdut.dac2 xdut.dac1 xdut.dac0
 tran 20p 2.65u
 let supply = v(vdd)[0]
 let half = supply / 2
@@ -60,14 +60,15 @@ let cal_time_us = (t_done - 100.05n) * 1e6
 meas tran supply_ma avg vdd#branch from=2.45u to=2.59u
 let filter_power_mw = -supply_ma * supply * 1e3
 
-* A failed meas keeps its old value, so the ring is only measured from fresh vectors
+* Five periods of the ring, so that the centre is still read where Q is as low as 7. A failed
+* meas keeps its old value, so the ring is only measured from fresh vectors.
 let ring = v(outp) - v(outn)
 meas tran ring_offset avg ring from=2.45u to=2.59u
 let ring_ac = ring - ring_offset
 let t_first = -1
 let t_last = -1
 meas tran t_first when ring_ac=0 rise=1 from=2.601u
-meas tran t_last when ring_ac=0 rise=11 from=2.601u
+meas tran t_last when ring_ac=0 rise=6 from=2.601u
 
 meas tran v_code4 find v(xdut.dac4) at=2.5u
 meas tran v_code3 find v(xdut.dac3) at=2.5u
@@ -82,13 +83,19 @@ echo "cal_time_us = $&cal_time_us"
 echo "filter_power_mw = $&filter_power_mw"
 if t_first gt 0
   if t_last gt t_first
-    let centre_mhz = 10 / (t_last - t_first) / 1e6
+    let centre_mhz = 5 / (t_last - t_first) / 1e6
     let centre_error_pct = abs(centre_mhz - 915) / 915 * 100
     echo "centre_mhz = $&centre_mhz"
     echo "centre_error_pct = $&centre_error_pct"
   end
 end
 echo "dac_code = $&dac_code"
+
+* div_clk for the period spread inside each window (post script)
+set wr_singlescale
+set wr_vecnames
+let div = v(xdut.div_clk)
+wrdata div_clk.txt div
 echo "cal_fail = $&cal_fail_flag"
 .endc
 .end

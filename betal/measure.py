@@ -27,7 +27,7 @@ class AcResult:
     s11_db: float
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="frequency"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -36,8 +36,8 @@ def read_wrdata(path):
     if not lines:
         raise MeasurementError(f"{path}: empty file")
     header, rows = lines[0], lines[1:]
-    if header[0] != "frequency":
-        raise MeasurementError(f"{path}: first column is '{header[0]}', expected 'frequency'")
+    if header[0] != scale:
+        raise MeasurementError(f"{path}: first column is '{header[0]}', expected '{scale}'")
 
     table = np.empty((len(rows), len(header)))
     for row_index, row in enumerate(rows):
@@ -57,7 +57,7 @@ def read_wrdata(path):
         raise MeasurementError(f"{path}: {len(rows)} points, at least 3 are needed")
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path}: frequency does not increase")
+        raise MeasurementError(f"{path}: {scale} does not increase")
 
     # complex vectors appear as two adjacent columns of the same name
     vectors = {}

@@ -3,13 +3,26 @@
 // a 16-cycle window of clk. Each step sets its trial bit, waits for the DAC to settle, hands the
 // window to the div_clk domain where two counters take the rising and the falling edges, and
 // keeps the bit if their sum is not above TARGET. The sequence runs on clk alone, so it ends after
-// 115 cycles even if the tank never starts, and the filter then goes back to q_code.
+// 118 cycles even if the tank never starts, and the filter then goes back to q_code.
+
+// Half-cycles of div_clk (the tank over 4) in a window of 16 cycles of the 50 MHz clock, for
+// 915 MHz moved by d and h: 146.4 x (1 + d) x (1 + h), rounded down because the count is whole.
+function automatic int unsigned target_count(input int offset_ppm, input int half_lsb_ppm);
+  longint milli_counts;
+  milli_counts = 64'sd146400;
+  milli_counts = milli_counts * (64'sd1000000 + longint'(offset_ppm)) / 64'sd1000000;
+  milli_counts = milli_counts * (64'sd1000000 + longint'(half_lsb_ppm)) / 64'sd1000000;
+  return 32'(milli_counts / 64'sd1000);
+endfunction
 
 module betal_cal #(
-  // The oscillation in calibration runs about 8 % below the filter-mode centre at the typical
-  // corner, so TARGET sits under the 146.4 half-cycles of an exact 915 MHz. It is set from the
-  // typical cal run, the one that centres the error band.
-  parameter int unsigned TARGET = 135
+  // The calibration oscillation runs at (1 + d) times the filter-mode centre at the same code,
+  // where d is the offset that the calibration cell gives by design (startup bench, offset_pct
+  // at codes 0, 16 and 31). Keeping a bit while the count is at most TARGET ends on the highest
+  // code at or below it, so TARGET also sits half an LSB high (h) to centre that error.
+  parameter int OFFSET_DESIGN_PPM = 0,
+  parameter int HALF_LSB_PPM      = 7300,
+  parameter int unsigned TARGET   = target_count(OFFSET_DESIGN_PPM, HALF_LSB_PPM)
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -25,7 +38,8 @@ module betal_cal #(
 
   localparam logic [4:0] DAC_START     = 5'b10000;
   localparam logic [2:0] Q_CAL         = 3'd4;
-  localparam logic [4:0] START_CYCLES  = 5'd9;
+  localparam logic [4:0] START_CYCLES  = 5'd12;
+  localparam logic [4:0] MUTE_LEAD     = 5'd6;
   localparam logic [4:0] SETTLE_CYCLES = 5'd2;
   localparam logic [4:0] WINDOW_CYCLES = 5'd16;
   localparam logic [4:0] READ_CYCLES   = 5'd3;
@@ -92,14 +106,15 @@ module betal_cal #(
         end
 
         // Release the counter clear one cycle before the window opens, so the
-        // div_clk side never sees the clear and the window move together.
+        // div_clk side never sees the clear and the window move together. mute rises
+        // MUTE_LEAD cycles ahead of the first window, because its edge kicks the tank's bias.
         START, SETTLE: begin
+          if (phase == START && timer == MUTE_LEAD) mute <= 1'b1;
           if (timer == 5'd1) count_clear <= 1'b0;
           if (timer == '0) begin
             phase  <= WINDOW;
             timer  <= WINDOW_CYCLES - 5'd1;
             window <= 1'b1;
-            mute   <= 1'b1;
           end
         end
 
