@@ -1,4 +1,4 @@
-betal compression: input 1 dB compression at centre, DAC code 15, Q code 4
+betal compression: input 1 dB compression at the trimmed centre, Q code 4
 
 .include spice/betal_top.spice
 .include spice/betal_core.spice
@@ -9,12 +9,17 @@ vdd vdd 0 {vdd}
 biref vdd iref i=10u*(temper+273.15)/300.15
 rref vdd iref 10meg
 
-* DAC code 15 (the tt trim), Q code 4, filter mode
-rd4 d4 0 50
-rd3 vdd d3 50
-rd2 vdd d2 50
-rd1 vdd d1 50
-rd0 vdd d0 50
+* control pins through 50 ohm, Q code 4, filter mode
+vd4 d4s 0 0
+vd3 d3s 0 0
+vd2 d2s 0 0
+vd1 d1s 0 0
+vd0 d0s 0 0
+rd4 d4s d4 50
+rd3 d3s d3 50
+rd2 d2s d2 50
+rd1 d1s d1 50
+rd0 d0s d0 50
 rq2 vdd q2 50
 rq1 q1 0 50
 rq0 q0 0 50
@@ -33,6 +38,64 @@ cln outn 0 200f
 
 .control
 op
+let supply = v(vdd)
+set supply = $&supply
+
+* trim search, MSB first, on the AC centre
+set code = 0
+foreach bit 16 8 4 2 1
+  let trial = $code + $bit
+  alter vd4 dc = $supply * floor(trial / 16)
+  alter vd3 dc = $supply * (floor(trial / 8) - 2 * floor(trial / 16))
+  alter vd2 dc = $supply * (floor(trial / 4) - 2 * floor(trial / 8))
+  alter vd1 dc = $supply * (floor(trial / 2) - 2 * floor(trial / 4))
+  alter vd0 dc = $supply * (trial - 2 * floor(trial / 2))
+  set trial = $&trial
+  ac lin 121 0.4e9 1.6e9
+  let gain = mag(v(outp) - v(outn))
+  meas ac gain_max max gain
+  let gain_edge = gain_max / sqrt(2)
+  meas ac f_low when gain=gain_edge rise=1
+  meas ac f_high when gain=gain_edge fall=1
+  if sqrt(f_low * f_high) <= 915e6
+    set code = $trial
+  end
+end
+
+* the code kept and the next one up, whichever lies nearer
+set best = $code
+set best_error = 1e12
+foreach step 0 1
+  let trial = $code + $step
+  if trial <= 31
+    alter vd4 dc = $supply * floor(trial / 16)
+    alter vd3 dc = $supply * (floor(trial / 8) - 2 * floor(trial / 16))
+    alter vd2 dc = $supply * (floor(trial / 4) - 2 * floor(trial / 8))
+    alter vd1 dc = $supply * (floor(trial / 2) - 2 * floor(trial / 4))
+    alter vd0 dc = $supply * (trial - 2 * floor(trial / 2))
+    set trial = $&trial
+    ac lin 121 0.4e9 1.6e9
+    let gain = mag(v(outp) - v(outn))
+    meas ac gain_max max gain
+    let gain_edge = gain_max / sqrt(2)
+    meas ac f_low when gain=gain_edge rise=1
+    meas ac f_high when gain=gain_edge fall=1
+    let trial_error = abs(sqrt(f_low * f_high) - 915e6)
+    if trial_error < $best_error
+      set best = $trial
+      set best_error = $&trial_error
+    end
+  end
+end
+let best = $best
+alter vd4 dc = $supply * floor(best / 16)
+alter vd3 dc = $supply * (floor(best / 8) - 2 * floor(best / 16))
+alter vd2 dc = $supply * (floor(best / 4) - 2 * floor(best / 8))
+alter vd1 dc = $supply * (floor(best / 2) - 2 * floor(best / 4))
+alter vd0 dc = $supply * (best - 2 * floor(best / 2))
+echo "trim_code = $best"
+
+* centre at the trim
 ac lin 241 0.6e9 1.2e9
 let transfer = mag(v(outp) - v(outn))
 meas ac peak max transfer
