@@ -135,8 +135,7 @@ let source_density = 4 * 1.380649e-23 * $kelvin * 100 * $peak^2
 let nf_db = 10 * log10(onoise_spectrum^2 / source_density)
 echo "nf_db = $&nf_db"
 
-* contributors, ranked from the density of every device at the centre
+* every device's density at the centre, ranked by the post script
 print all > noise_density.txt
-shell python3 $ROOT/betal/noise_post.py noise_density.txt
 .endc
 .end

@@ -21,6 +21,7 @@ module betal_cal #(
   // at codes 0, 16 and 31). Keeping a bit while the count is at most TARGET ends on the highest
   // code at or below it, so TARGET also sits half an LSB high (h) to centre that error.
   parameter int OFFSET_DESIGN_PPM = 0,
+  // h is half the step from code 16 to 17, sqrt(35 / 34) - 1 on the DAC's base of 18 LSB
   parameter int HALF_LSB_PPM      = 7300,
   parameter int unsigned TARGET   = target_count(OFFSET_DESIGN_PPM, HALF_LSB_PPM)
 ) (
