@@ -12,7 +12,7 @@ xctankp tankp tankn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xctankn tankn tankp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * negative conductance
-xqcell tankp tankn q2 q1 q0 vbp vcm vdd vss qcell
+xqcell tankp tankn q2 q1 q0 vbp vdd vss qcell
 xcalcell tankp tankn cal_en vbp vcm vdd vss calcell
 
 * centre frequency
