@@ -1,7 +1,7 @@
 * betal core: gyrator pair, tank capacitor, Q cell, calibration cell and DAC
 
 .subckt betal_core tankp tankn code4 code3 code2 code1 code0 q2 q1 q0 cal_en
-+ vbn vbcasp vbcg vcm vbp vdd vss
++ vbn vbcasp vbcg vdummy vbp vdd vss
 
 * active inductors
 xgyrp tankp vbcg vbp vbcasp vdd vss gyrator
@@ -13,7 +13,7 @@ xctankn tankn tankp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * negative conductance
 xqcell tankp tankn q2 q1 q0 vbp vdd vss qcell
-xcalcell tankp tankn cal_en vbp vcm vdd vss calcell
+xcalcell tankp tankn cal_en vbp vdummy vdd vss calcell
 
 * centre frequency
 xdac code4 code3 code2 code1 code0 vbn vbcasp vbp vdd vss dac

@@ -9,8 +9,9 @@ C {opin.sym} -180 -300 0 0 {name=p2 lab=isense}
 C {opin.sym} -60 -300 0 0 {name=p3 lab=vbcasp}
 C {opin.sym} 60 -300 0 0 {name=p4 lab=vbcg}
 C {opin.sym} 180 -300 0 0 {name=p5 lab=vcm}
-C {iopin.sym} 300 -300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 420 -300 0 0 {name=p7 lab=vss}
+C {opin.sym} 300 -300 0 0 {name=p6 lab=vdummy}
+C {iopin.sym} 420 -300 0 0 {name=p7 lab=vdd}
+C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=10 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -20,24 +21,24 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {10 units of 1u/2u, 1 uA each from the 10 uA reference} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=2 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vbcasp}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 280 0 0 0 {name=l7 lab=iref}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {2 uA for the cascode bias} 260 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=0.5 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vbcasp}
+C {lab_pin.sym} 280 0 0 0 {name=l7 lab=mirror}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
+T {same as M5, 10 uA into M3} 260 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=0.42 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vbcasp}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vbcasp}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {weak diode puts vbcasp about 0.3 V under the unit PMOS gate} 560 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vbcasp}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
+T {triode, sets vbcasp near 40 mV cold and 90 mV hot} 560 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=10 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +48,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=iref}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
 T {10 uA into the PMOS mirror} 860 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,8 +56,8 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=mirror}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=mirror}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {two 4u/0.5u PMOS units} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {eight 4u/0.5u units, low Vdsat for M6} 1160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,7 +65,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vbcg}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=mirror}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
-T {10 uA into the gate replica} -40 245 0 0 0.2 0.2 {}
+T {same as M5, 10 uA into the gate replica} -40 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -79,7 +80,7 @@ C {lab_pin.sym} 600 170 0 1 {name=l29 lab=cgres}
 C {lab_pin.sym} 600 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l31 lab=vss}
 T {about 33k, sets the tank near 0.38 V} 560 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M8 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M8 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,12 +88,12 @@ C {lab_pin.sym} 920 170 0 1 {name=l32 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l33 lab=vcm}
 C {lab_pin.sym} 880 200 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 920 200 0 1 {name=l35 lab=vdd}
-T {10 uA into the input common-mode resistor} 860 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R2 W=0.35 L=24.6 model=res_high_po spiceprefix=X mult=1}
+T {same as M5, 10 uA into R2} 860 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R2 W=0.35 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l36 lab=vcm}
 C {lab_pin.sym} 1200 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l38 lab=vss}
-T {about 25k, vcm near 0.26 V} 1160 245 0 0 0.2 0.2 {}
+T {about 7.7k, vcm near 0.09 V} 1160 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l39 lab=vcm}
 C {lab_pin.sym} 0 430 0 1 {name=l40 lab=vss}
@@ -110,3 +111,23 @@ C {lab_pin.sym} 620 430 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l45 lab=iref}
 C {lab_pin.sym} 620 400 0 1 {name=l46 lab=vss}
 T {20 uA for the sense preamp} 560 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M10 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 370 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 920 430 0 1 {name=l48 lab=vdummy}
+C {lab_pin.sym} 880 400 0 0 {name=l49 lab=mirror}
+C {lab_pin.sym} 920 400 0 1 {name=l50 lab=vdd}
+T {same as M5, 10 uA into R3} 860 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R3 W=0.35 L=24.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 370 0 1 {name=l51 lab=vdummy}
+C {lab_pin.sym} 1200 430 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1180 400 0 0 {name=l53 lab=vss}
+T {about 25k, dummy gates near 0.26 V} 1160 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 1 {name=l54 lab=vdummy}
+C {lab_pin.sym} 0 630 0 1 {name=l55 lab=vss}
+T {0.45 pF, holds the dummy gates} -40 645 0 0 0.2 0.2 {}
+T {vbcasp rises with temperature because M3 carries a PTAT current in triode. The X-side cascodes need the room when hot, the tank-side sources when cold.} 0 -420 0 0 0.25 0.25 {}
+T {vdummy keeps the calibration cell dummy gates where the first cut had vcm, since vcm itself now sits near 0.1 V for the input tail.} 0 -380 0 0 0.25 0.25 {}
