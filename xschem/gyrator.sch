@@ -10,7 +10,7 @@ C {ipin.sym} -60 -300 0 0 {name=p3 lab=vbp}
 C {ipin.sym} 60 -300 0 0 {name=p4 lab=vbcasp}
 C {iopin.sym} 180 -300 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 300 -300 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 W=20 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 W=28 L=0.35 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -18,8 +18,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=x}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {gm2 near 3.7 mS, L=0.25 keeps gm2 ro2 above 25} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {gm2 near 3.5 mS, L=0.35 sets C_X for G_x near 8} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -27,26 +27,26 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=x}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tank}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=vbcg}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {gm1 near 0.23 mS sets L with C_X} 260 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {gm1 near 0.4 mS, W follows the X current to hold the tank level} 260 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=20 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=xsrc}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vbp}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=x}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=xgate}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {2 units into X} 560 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {4 long units, 0.27 V of overdrive keeps its noise current low} 560 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=10 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=xsrc}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=x}
-C {lab_pin.sym} 880 0 0 0 {name=l15 lab=vbcasp}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=xgate}
+C {lab_pin.sym} 880 0 0 0 {name=l15 lab=xgate}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-T {cascode keeps X lightly loaded} 860 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 W=72 L=0.5 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
+T {diode for M3, 2 units, 5 um fingers leave M10 its headroom} 860 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 W=64 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=tsrc}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=vbp}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
-T {18 units into the tank} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 W=72 L=0.5 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
+T {16 units into the tank, 4 moved to X} 1160 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 W=64 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,9 +64,49 @@ C {lab_pin.sym} 20 230 0 1 {name=l22 lab=tank}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=vbcasp}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
 T {cascode} -40 245 0 0 0.2 0.2 {}
-C {parax_cap.sym} 300 200 0 0 {name=Cwire_x gnd=vss value=2f m=1}
-C {lab_pin.sym} 300 190 0 1 {name=l25 lab=x}
-T {estimated wire load} 260 230 0 0 0.2 0.2 {}
-C {parax_cap.sym} 600 200 0 0 {name=Cwire_tank gnd=vss value=5f m=1}
-C {lab_pin.sym} 600 190 0 1 {name=l26 lab=tank}
-T {estimated wire load} 560 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M7 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 170 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 320 230 0 1 {name=l26 lab=unitsrc}
+C {lab_pin.sym} 280 200 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} 320 200 0 1 {name=l28 lab=vdd}
+T {2 units of the DAC mirror feed M4} 260 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M8 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 170 0 1 {name=l29 lab=unitsrc}
+C {lab_pin.sym} 620 230 0 1 {name=l30 lab=ngate}
+C {lab_pin.sym} 580 200 0 0 {name=l31 lab=vbcasp}
+C {lab_pin.sym} 620 200 0 1 {name=l32 lab=vdd}
+T {cascode, as on the DAC diode} 560 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M9 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 170 0 1 {name=l33 lab=ngate}
+C {lab_pin.sym} 920 230 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 880 200 0 0 {name=l35 lab=ngate}
+C {lab_pin.sym} 920 200 0 1 {name=l36 lab=vss}
+T {wide, so M10 stays saturated under M4 at 1.62 V} 860 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M10 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 170 0 1 {name=l37 lab=xgate}
+C {lab_pin.sym} 1220 230 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1180 200 0 0 {name=l39 lab=ngate}
+C {lab_pin.sym} 1220 200 0 1 {name=l40 lab=vss}
+T {copy of M9 into M4} 1160 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 1 {name=l41 lab=xgate}
+C {lab_pin.sym} 0 430 0 1 {name=l42 lab=vdd}
+T {filters mirror noise at 915 MHz, DAC steps still settle in 40 ns} -40 445 0 0 0.2 0.2 {}
+C {parax_cap.sym} 300 400 0 0 {name=Cwire_x gnd=vss value=2f m=1}
+C {lab_pin.sym} 300 390 0 1 {name=l43 lab=x}
+T {estimated wire load} 260 430 0 0 0.2 0.2 {}
+C {parax_cap.sym} 600 400 0 0 {name=Cwire_tank gnd=vss value=5f m=1}
+C {lab_pin.sym} 600 390 0 1 {name=l44 lab=tank}
+T {estimated wire load} 560 430 0 0 0.2 0.2 {}
