@@ -129,9 +129,11 @@ alter vq1 dc = 0
 alter vq0 dc = 0
 
 * devices on in both modes
-set common_n = ( xcore.xgyrp.xm1 xcore.xgyrp.xm2 xcore.xgyrn.xm1 xcore.xgyrn.xm2 xcore.xdac.xm1 )
+set common_n = ( xcore.xgyrp.xm1 xcore.xgyrp.xm2 xcore.xgyrp.xm10 xcore.xgyrn.xm1 xcore.xgyrn.xm2 )
+set common_n = ( $common_n xcore.xgyrn.xm10 xcore.xdac.xm1 )
 set common_p = ( xcore.xgyrp.xm3 xcore.xgyrp.xm4 xcore.xgyrp.xm5 xcore.xgyrp.xm6 )
 set common_p = ( $common_p xcore.xgyrn.xm3 xcore.xgyrn.xm4 xcore.xgyrn.xm5 xcore.xgyrn.xm6 )
+set common_p = ( $common_p xcore.xgyrp.xm7 xcore.xgyrp.xm8 xcore.xgyrn.xm7 xcore.xgyrn.xm8 )
 set common_p = ( $common_p xcore.xqcell.xmt xcore.xqcell.xmx xcore.xqcell.xmy )
 set common_p = ( $common_p xcore.xqcell.xmt2 xcore.xqcell.xmx2 xcore.xqcell.xmy2 )
 set common_p = ( $common_p xcore.xqcell.xmu0 xcore.xqcell.xmv0 xcore.xqcell.xmw0 )

@@ -75,11 +75,11 @@ C {lab_pin.sym} 320 230 0 1 {name=l26 lab=cgres}
 C {lab_pin.sym} 280 200 0 0 {name=l27 lab=vbcg}
 C {lab_pin.sym} 320 200 0 1 {name=l28 lab=vss}
 T {M1 replica, source lifted like the tank} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=0.35 L=32.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 1 {name=l29 lab=cgres}
 C {lab_pin.sym} 600 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l31 lab=vss}
-T {about 33k, sets the tank near 0.38 V} 560 245 0 0 0.2 0.2 {}
+T {about 28k, sets the tank where M1 when hot and M2 when cold keep the same room} 560 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M8 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

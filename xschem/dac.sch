@@ -129,5 +129,5 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 370 0 1 {name=l49 lab=pcas}
 C {lab_pin.sym} 620 430 0 1 {name=l50 lab=vbp}
 C {lab_pin.sym} 580 400 0 0 {name=l51 lab=vbcasp}
-C {lab_pin.sym} 620 400 0 1 {name=l52 lab=vdd}
-T {cascode matches the tank sources} 560 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 400 0 1 {name=l52 lab=pcas}
+T {cascode matches the tank sources, own well on its source} 560 445 0 0 0.2 0.2 {}

@@ -62,8 +62,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=tsrc}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=tank}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=vbcasp}
-C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
-T {cascode} -40 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 200 0 1 {name=l24 lab=tsrc}
+T {cascode in its own well, tied to its source, to keep the body effect out of the headroom} -40 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M7 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,8 +80,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 170 0 1 {name=l29 lab=unitsrc}
 C {lab_pin.sym} 620 230 0 1 {name=l30 lab=ngate}
 C {lab_pin.sym} 580 200 0 0 {name=l31 lab=vbcasp}
-C {lab_pin.sym} 620 200 0 1 {name=l32 lab=vdd}
-T {cascode, as on the DAC diode} 560 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 200 0 1 {name=l32 lab=unitsrc}
+T {cascode in its own well, as on the DAC diode} 560 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M9 W=16 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
