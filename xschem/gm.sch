@@ -70,7 +70,7 @@ C {lab_pin.sym} 920 230 0 1 {name=l28 lab=dummy}
 C {lab_pin.sym} 880 200 0 0 {name=l29 lab=gate_dummy}
 C {lab_pin.sym} 920 200 0 1 {name=l30 lab=tail}
 T {same as M2} 860 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M4 W=60 L=0.35 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M4 W=55 L=0.35 nf=11 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1220 230 0 1 {name=l32 lab=tankn}
 C {lab_pin.sym} 1180 200 0 0 {name=l33 lab=inp}
 C {lab_pin.sym} 1220 200 0 1 {name=l34 lab=tail}
 T {wide for a low Vsg, L=0.35 keeps gds off the tank} 1160 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 W=60 L=0.35 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 W=55 L=0.35 nf=11 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l36 lab=tankp}
 C {lab_pin.sym} -20 400 0 0 {name=l37 lab=inn}
 C {lab_pin.sym} 20 400 0 1 {name=l38 lab=tail}
 T {same as M4} -40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M6 W=60 L=0.35 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M6 W=55 L=0.35 nf=11 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 320 430 0 1 {name=l40 lab=tankn}
 C {lab_pin.sym} 280 400 0 0 {name=l41 lab=vcm}
 C {lab_pin.sym} 320 400 0 1 {name=l42 lab=tail}
 T {same as M4, so the tail sees one voltage} 260 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M7 W=60 L=0.35 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M7 W=55 L=0.35 nf=11 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
