@@ -28,12 +28,73 @@ Q-cell tail in triode
    tank to 0.39 V (the common-gate reference resistor from 45 to 33 kohm), doubled the pair width
    and gave each pair its own well. The margin is now 126 mV at tt and 146 mV at ff_cold, but it
    is still negative at ss_cold (-33 mV) and ss_hot (-121 mV), because a PMOS pair above the tank
-   and a tail under vdd do not both fit in 1.62 V at the slow corner (open, attempt 1).
+   and a tail under vdd do not both fit in 1.62 V at the slow corner. This was headroom attempt 1.
+   The pairs are now AC-coupled (see Headroom below).
 
 Reference pin left floating
    The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on
    ``vbn``, so the bench current went nowhere and the whole IP sat at zero current. The diode now
    sits on ``iref`` itself and the DAC units mirror that node.
+
+Headroom
+--------
+
+The filter bench takes the least Vds - Vdsat over every saturated device of the signal path from
+two transients at Q code 4, one in filter mode and one with the calibration cell on and the input
+muted. Attempt 1 was the first cut above. Attempt 2 is the rework below, run with ``signoff sim
+signoff/betal.toml filter`` at the five corners.
+
+Q-cell gates on the tank
+   A PMOS cross-coupled pair with its gates on the 0.4 V tank leaves its tail nothing at 1.62 V.
+   The gates are now AC-coupled from the opposite tank node through 0.58 pF MIM capacitors and
+   biased at vss through 200 kohm, and the dummy gates sit at vss too. The tank DC current is the
+   same at Q codes 0, 4 and 7 (84.4 uA at tt), where the first cut's tails fell into triode at ss
+   and moved it with the code.
+
+Mute edge kicked vbp
+   Mute moved the gates of two 144 um tails between vbp and vdd. At tt the tank current fell to
+   zero for a moment, vbp rose 135 mV and X fell 174 mV. The tail gate now stays on vbp and two
+   PMOS switches at the tail steer its current, driven by a NOR pair that closes one switch before
+   it opens the other. A scratch transient across both mute edges shows vbp within 0.4 mV and the
+   tank DC current within 0.2 %.
+
+Fast steering edge starved the tank
+   With fast NOR gates the idle pair's source, floating near 0.52 V, took the tail current while
+   its switch closed, and the tank current fell from 318 to about 150 uA at tt. Long devices in the
+   NOR gates now ramp the switch gates over 7 to 15 ns, and 190 kohm resistors keep the idle side
+   charged. The remaining dip is 11 % for a few ns.
+
+Switches in the pair drains cost Q
+   NMOS switches between the pairs and the tank raised the input block's loss at ff_hot from 33 to
+   44-60 uS a side through their resistance against the drain capacitance. The switches moved to
+   the tail side, where the tank sees no series element.
+
+vcm lowered under the calibration dummy
+   With vcm at 0.12 V at ff_hot, the calibration cell's dummy pair (gates on vcm) kept 99 mV. Its
+   gates now take vdummy, about 0.26 V at tt, from the bias block.
+
+vbcasp pinned near 90 mV
+   The old 2 uA sink sat in triode, so vbcasp was 0.08 to 0.10 V at every corner and the tank
+   sources kept 91 to 105 mV at ss_cold. A PTAT current through a triode NMOS now gives 0.037 V at
+   ss_cold and 0.094 V at ss_hot.
+
+Body effect in the PMOS cascodes
+   With vbcasp near ground the cascoded PMOS units still kept only 134 to 146 mV at ss (the
+   X-current unit and the DAC diode), because each cascode's well sat at vdd and its raised
+   threshold set its source. Each cascode (the tank source's, the X mirror's and the DAC's) now
+   has its own well tied to its source. Filter-mode headroom rose to 157 mV at ss_hot, and as a
+   side effect the higher cascode output resistance lifted Q0 from 6.5 to 6.9 at tt.
+
+Tank level against M1 and M2
+   The gyrator's M1 (from X down to the tank) and M2 (from the tank to vss) share about
+   Vt2 - Vdsat1 between them, 0.3 to 0.45 V over the corners. With the common-gate reference at
+   33 kohm, M1 kept 127 mV at ff_hot while M2 had 290 mV. At 28 kohm the least in filter mode is
+   154 mV (ff_cold, M2) and 170 mV at ff_hot.
+
+Sense preamp in triode at ff_hot
+   With 8 kohm loads the sense input pair kept 76 mV at a 20 mV tank swing. 5.6 kohm loads leave it
+   182 mV at 20 mV and 156 mV at 40 mV of swing, and the sensitivity at ss_cold and 1.5 GHz moves
+   from 10 to 12 mV, inside the 15 mV the plan gives it.
 
 Calibration oscillator
 ----------------------
@@ -107,6 +168,14 @@ d_cosim output delay
    d_cosim has its own ``delay`` parameter, 1 ns by default, on top of the bridge delays. The
    model line sets it to 10 ps.
 
+TARGET wrapped under Verilator
+   TARGET was first computed as one 64-bit product of 146400, 10^6 + d and 10^6 + h with an int
+   literal. Icarus gave 147 for d = 0, but Verilator's constant evaluation gave 4294966125, whose
+   low 8 bits (109) became the compare value, and the cal bench at tt ended on code 4 (756 MHz).
+   The function now scales step by step in sized 64-bit literals, and both simulators give 147,
+   143 and 151 for d = 0, -3 % and +2.5 %. The RTL bench overrides TARGET, so only the cal bench
+   sees the computed value.
+
 vlnggen exits 0 on a failed build
    ``ngspice vlnggen`` returned 0 when Verilator failed, so the Makefile checks that the library
    exists.
@@ -125,11 +194,42 @@ headroom there is -49 mV, in the Q-cell tail.
 Noise
 -----
 
-Noise figure of the gyrator (open)
-   ``.noise`` gives 37.3 dB, against the stretch limit of 15 dB. M1 and the PMOS source on node X
-   dominate (104 and 58 nV/rtHz at the output, against 1.8 nV/rtHz from each 50 ohm arm), because
-   a current at X reaches the tank amplified by gm2/gm1, about 16 here. Attempt 1 is the present
-   sizing. A larger C_X with a larger gm1 lowers that gain at the cost of Q0.
+Noise figure of the gyrator (open, stretch row)
+   Attempt 1, the first cut, gave 37.3 dB at tt with G_x near 16. M1 and the PMOS source into X
+   dominated (104 and 58 nV/rtHz at the output against 1.8 nV/rtHz from each 50 ohm arm), because
+   a current at X reaches the tank amplified by G_x = gm2/(w0 C_X). Attempt 2 doubled C_X (M2 at
+   28/0.35 um), fed X from its own mirror through a long diode into one long source (M3, 20/2 um at
+   0.27 V overdrive, no cascode) and widened M1 to 8 um. The noise bench gives G_x = 7.6 and
+   34.0 dB at tt. The two M1 devices alone are 66 % of the output noise, so the figure cannot go
+   under about 32 dB even with every other device silent. Q0 is at most G_x/(1 + gmb1/gm1), and
+   Q0 of at least 5 with the bandwidth at ff_hot under 120 MHz holds G_x near 7.5, while
+   compression caps gm_in. Reaching 15 dB needs M1's term about 60 times smaller, which means
+   taking the gm1 loss off the tank, a different circuit.
+
+Cascode of the X source passes its own noise at RF
+   In the first cut the X-source cascode gave 49 nV/rtHz at the output against 64 nV/rtHz from
+   the device below it. The capacitance on the node between them lets the cascode's channel noise
+   reach X at the centre, so a cascode does not quiet a source at 915 MHz.
+
+A long PMOS on the shared vbp is no quieter
+   With its gate on vbp, a longer X source runs at the DAC diode's overdrive. At L = 1 um its gm/I
+   was 10.9 against 10.0 at 0.5 um. X therefore has its own mirror ending in a long diode, which
+   sets 0.27 V of overdrive.
+
+X-bias mirror out of saturation at 1.62 V
+   Narrow 2/2 um NMOS units under the long PMOS diode left the mirror output 112 mV in triode at
+   ss_hot and code 31, and the code-31 centre fell to 920 MHz, under the 942 MHz the DAC range
+   needs. Wide 16/1 um NMOS devices keep it at least 173 mV and put code 31 at 1042 MHz.
+
+Q0 falls as the trim code rises
+   Every tank loss is a DAC-scaled current while w0 C_tank is set by the centre, so a sizing that
+   trims higher gains gm_in but loses Q0. M2 at 42/0.35 um trimmed at code 17 with Q0 4.3 at
+   ff_cold, and 32/0.35 um took ff_hot to 122 MHz of bandwidth. 28/0.35 um trims at code 13.
+
+Compression limits the input pair
+   The tank compresses gradually from about 10 mV a side, so gain and input P1dB trade dB for dB.
+   With the cascode wells on their sources Q0 rose, and the 60 um input pair compressed at
+   -30.05 dBm. At 55 um it is -29.8 dBm.
 
 Benches and logic
 -----------------
@@ -138,6 +238,11 @@ Vectors lost between analyses
    In ngspice control scripts a vector made by ``let`` belongs to the plot of the last analysis,
    so the supply voltage and the trim results vanished at the next ``ac`` or ``tran``. Values
    carried across analyses are now ``set`` variables.
+
+Plot numbering in the noise bench
+   ngspice numbers plots of one kind across the whole run, so after the trim search the noise
+   density plot was noise10 and ``setplot noise1`` failed, which voids the run. The bench now reads
+   the current plot right after ``noise``.
 
 Comparisons read as redirects
    ``let x = a > b`` in a control block is an output redirect, which voided the first cal run.
