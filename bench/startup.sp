@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 biref vdd iref i=10u*(temper+273.15)/300.15
 rref vdd iref 10meg
 
-* pins: Q code 4, input pair on, calibration cell enabled at 10 ns
+* pins: Q code 4, calibration cell enabled at 10 ns, input pair muted 130 ns later as in calibration
 vd4 d4s 0 0
 vd3 d3s 0 0
 vd2 d2s 0 0
@@ -24,7 +24,8 @@ rd0 d0s d0 50
 rq2 vdd q2 50
 rq1 q1 0 50
 rq0 q0 0 50
-rmute mute 0 50
+vmute mutes 0 pwl(0 0 140n 0 140.1n {vdd})
+rmute mutes mute 50
 vcal cals 0 pwl(0 0 10n 0 10.1n {vdd})
 rcal cals cal_en 50
 
@@ -40,11 +41,17 @@ ccn cn inn 10n
 clp outp 0 200f
 cln outn 0 200f
 
+.param offset_design_pct = -1.2
+voffset offset_design 0 {offset_design_pct}
+
 .control
-save outp outn div_clk xdut.xcore.xgyrp.x vdd
+save outp outn div_clk xdut.xcore.xgyrp.x vdd offset_design
 op
 let supply = v(vdd)
 set supply = $&supply
+let design = v(offset_design)
+set design = $&design
+set offset_error = 0
 foreach tag 0 16 31
   let code = $tag
   alter vd4 dc = $supply * floor(code / 16)
@@ -97,6 +104,12 @@ foreach tag 0 16 31
   echo "filter_mhz_code$tag = $&filter_mhz"
   echo "offset_pct_code$tag = $&offset_pct"
   echo "div_ratio_code$tag = $div_ratio"
+
+  let offset_distance = abs(offset_pct - $design)
+  if offset_distance gt $offset_error
+    set offset_error = $&offset_distance
+  end
 end
+echo "offset_error_pct = $offset_error"
 .endc
 .end

@@ -13,7 +13,7 @@ xctankn tankn tankp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * negative conductance
 xqcell tankp tankn q2 q1 q0 vbp vcm vdd vss qcell
-xcalcell tankp tankn cal_en vbp vcm vdd vss calcell
+xcalcell tankp tankn cal_en vbp vbn vbcg vdd vss calcell
 
 * centre frequency
 xdac code4 code3 code2 code1 code0 vbn vbcasp vbp vdd vss dac

@@ -8,126 +8,324 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=tankp}
 C {iopin.sym} -180 -300 0 0 {name=p2 lab=tankn}
 C {ipin.sym} -60 -300 0 0 {name=p3 lab=cal_en}
 C {ipin.sym} 60 -300 0 0 {name=p4 lab=vbp}
-C {ipin.sym} 180 -300 0 0 {name=p5 lab=vcm}
-C {iopin.sym} 300 -300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 420 -300 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT W=40 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {ipin.sym} 180 -300 0 0 {name=p5 lab=vbn}
+C {ipin.sym} 300 -300 0 0 {name=p6 lab=vbcg}
+C {iopin.sym} 420 -300 0 0 {name=p7 lab=vdd}
+C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
+T {tail and negative-resistance pair} -300 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT W=48 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=src}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=gon}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {8 units, about 80 uA at mid code} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MX W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {MT: 48/0.5, three times the DAC diode, on in both modes} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MX W=48 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=src}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tankp}
-C {lab_pin.sym} 280 0 0 0 {name=l7 lab=tankn}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=src}
-T {cross-coupled, own well} 260 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MY W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=src}
+C {lab_pin.sym} 440 30 0 1 {name=l6 lab=tankp}
+C {lab_pin.sym} 400 0 0 0 {name=l7 lab=tankn}
+C {lab_pin.sym} 440 0 0 1 {name=l8 lab=src}
+T {MX: 48/0.17, r at least 1.25 at ff_hot code 0; 0.17 um cuts gds to half of 0.15 um} 380 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MY W=48 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=src}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=tankn}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=tankp}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=src}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MU W=40 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=src}
+C {lab_pin.sym} 860 30 0 1 {name=l10 lab=tankn}
+C {lab_pin.sym} 820 0 0 0 {name=l11 lab=tankp}
+C {lab_pin.sym} 860 0 0 1 {name=l12 lab=src}
+T {MY: same as MX} 800 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MV W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=dsrc}
-C {lab_pin.sym} 880 0 0 0 {name=l15 lab=goff}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-T {dummy tail} 860 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MV W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=src}
+C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=tankp}
+C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=vd}
+C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=src}
+T {MV: 12/0.15, takes the tail when MX is not needed; 0.15 um matches the old dummy gds} 1220 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MW W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=dsrc}
-C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=tankp}
-C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=vcm}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=dsrc}
-T {dummy pair, fixed gates} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MW W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=src}
+C {lab_pin.sym} 1700 30 0 1 {name=l18 lab=tankn}
+C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=vd}
+C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=src}
+T {MW: same as MV} 1640 45 0 0 0.2 0.2 {}
+T {capacitance switched in filter mode} -300 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 380 0 0 {name=CMP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 350 0 0 {name=l21 lab=tankp}
+C {lab_pin.sym} 0 410 0 0 {name=l22 lab=gmp}
+T {CMP: about 100 fF} -40 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 380 0 0 {name=CMN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 350 0 0 {name=l23 lab=tankn}
+C {lab_pin.sym} 420 410 0 0 {name=l24 lab=gmn}
+T {CMN: same as CMP} 380 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 380 0 0 {name=KMP W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 170 0 1 {name=l21 lab=dsrc}
-C {lab_pin.sym} 20 230 0 1 {name=l22 lab=tankn}
-C {lab_pin.sym} -20 200 0 0 {name=l23 lab=vcm}
-C {lab_pin.sym} 20 200 0 1 {name=l24 lab=dsrc}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 350 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 860 410 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 820 380 0 0 {name=l27 lab=gmp}
+C {lab_pin.sym} 860 380 0 1 {name=l28 lab=vss}
+T {KMP: 4/1, inverted in filter mode, sized to the Cgs that MX gains when on} 800 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 380 0 0 {name=KMN W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 170 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 320 230 0 1 {name=l26 lab=cal_en_b}
-C {lab_pin.sym} 280 200 0 0 {name=l27 lab=cal_en}
-C {lab_pin.sym} 320 200 0 1 {name=l28 lab=vdd}
-T {inverter} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MJ W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1280 350 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 1280 410 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 1240 380 0 0 {name=l31 lab=gmn}
+C {lab_pin.sym} 1280 380 0 1 {name=l32 lab=vss}
+T {KMN: same as KMP} 1220 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 380 0 0 {name=RMP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 350 0 0 {name=l33 lab=calb}
+C {lab_pin.sym} 1680 410 0 0 {name=l34 lab=gmp}
+C {lab_pin.sym} 1660 380 0 0 {name=l35 lab=vss}
+T {RMP: 50 kohm, settles in 7 ns} 1640 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RMN W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 570 0 0 {name=l36 lab=calb}
+C {lab_pin.sym} 0 630 0 0 {name=l37 lab=gmn}
+C {lab_pin.sym} -20 600 0 0 {name=l38 lab=vss}
+T {RMN: same as RMP} -40 645 0 0 0.2 0.2 {}
+T {amplitude detector} -300 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 980 0 0 {name=CDP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 950 0 0 {name=l39 lab=tankp}
+C {lab_pin.sym} 0 1010 0 0 {name=l40 lab=gdp}
+T {CDP: about 140 fF, the gate sees 85 % of the tank} -40 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 980 0 0 {name=CDN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 950 0 0 {name=l41 lab=tankn}
+C {lab_pin.sym} 420 1010 0 0 {name=l42 lab=gdn}
+T {CDN: same as CDP} 380 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 980 0 0 {name=RDP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 950 0 0 {name=l43 lab=vbd}
+C {lab_pin.sym} 840 1010 0 0 {name=l44 lab=gdp}
+C {lab_pin.sym} 820 980 0 0 {name=l45 lab=vss}
+T {RDP: 50 kohm, gate bias settles in 8 ns} 800 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RDN W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 950 0 0 {name=l46 lab=vbd}
+C {lab_pin.sym} 1260 1010 0 0 {name=l47 lab=gdn}
+C {lab_pin.sym} 1240 980 0 0 {name=l48 lab=vss}
+T {RDN: same as RDP} 1220 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 980 0 0 {name=KP W=16 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 170 0 1 {name=l29 lab=cal_en_b}
-C {lab_pin.sym} 620 230 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 580 200 0 0 {name=l31 lab=cal_en}
-C {lab_pin.sym} 620 200 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1700 950 0 1 {name=l49 lab=dc}
+C {lab_pin.sym} 1700 1010 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1660 980 0 0 {name=l51 lab=gdp}
+C {lab_pin.sym} 1700 980 0 1 {name=l52 lab=vss}
+T {KP: 16/0.3, weak inversion at 1 uA} 1640 1025 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=KN W=16 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 170 0 1 {name=l33 lab=vbp}
-C {lab_pin.sym} 920 230 0 1 {name=l34 lab=gon}
-C {lab_pin.sym} 880 200 0 0 {name=l35 lab=cal_en}
-C {lab_pin.sym} 920 200 0 1 {name=l36 lab=vss}
-T {pass gate to vbp} 860 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 1170 0 1 {name=l53 lab=dc}
+C {lab_pin.sym} 20 1230 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l55 lab=gdn}
+C {lab_pin.sym} 20 1200 0 1 {name=l56 lab=vss}
+T {KN: same as KP} -40 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1200 0 0 {name=KC W=32 L=0.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 170 0 1 {name=l37 lab=vbp}
-C {lab_pin.sym} 1220 230 0 1 {name=l38 lab=gon}
-C {lab_pin.sym} 1180 200 0 0 {name=l39 lab=cal_en_b}
-C {lab_pin.sym} 1220 200 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MC W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 440 1170 0 1 {name=l57 lab=ddet}
+C {lab_pin.sym} 440 1230 0 1 {name=l58 lab=dc}
+C {lab_pin.sym} 400 1200 0 0 {name=l59 lab=vcas}
+C {lab_pin.sym} 440 1200 0 1 {name=l60 lab=vss}
+T {KC: twice KRC, holds the detector drains at the replica drain voltage} 380 1245 0 0 0.2 0.2 {}
+T {detector replica and reference} -300 1500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1580 0 0 {name=KR W=16 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 370 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 20 430 0 1 {name=l42 lab=gon}
-C {lab_pin.sym} -20 400 0 0 {name=l43 lab=cal_en}
-C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vdd}
-T {parks the gate at vdd} -40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 1550 0 1 {name=l61 lab=r0}
+C {lab_pin.sym} 20 1610 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} -20 1580 0 0 {name=l63 lab=vbd}
+C {lab_pin.sym} 20 1580 0 1 {name=l64 lab=vss}
+T {KR: same as KP} -40 1625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1580 0 0 {name=KRC W=16 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 370 0 1 {name=l45 lab=vbp}
-C {lab_pin.sym} 320 430 0 1 {name=l46 lab=goff}
-C {lab_pin.sym} 280 400 0 0 {name=l47 lab=cal_en_b}
-C {lab_pin.sym} 320 400 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=ME W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 440 1550 0 1 {name=l65 lab=vbd}
+C {lab_pin.sym} 440 1610 0 1 {name=l66 lab=r0}
+C {lab_pin.sym} 400 1580 0 0 {name=l67 lab=vcas}
+C {lab_pin.sym} 440 1580 0 1 {name=l68 lab=vss}
+T {KRC: same as KR} 380 1625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1580 0 0 {name=KV W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 370 0 1 {name=l49 lab=vbp}
-C {lab_pin.sym} 620 430 0 1 {name=l50 lab=goff}
-C {lab_pin.sym} 580 400 0 0 {name=l51 lab=cal_en}
-C {lab_pin.sym} 620 400 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MF W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 1550 0 1 {name=l69 lab=vcas}
+C {lab_pin.sym} 860 1610 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 820 1580 0 0 {name=l71 lab=vcas}
+C {lab_pin.sym} 860 1580 0 1 {name=l72 lab=vss}
+T {KV: narrow and long, puts vcas about 0.13 V over vbd} 800 1625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1580 0 0 {name=CBD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1550 0 0 {name=l73 lab=vbd}
+C {lab_pin.sym} 1260 1610 0 0 {name=l74 lab=vss}
+T {CBD: about 220 fF, keeps vbd still when the tank common mode jumps} 1220 1625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1580 0 0 {name=NB W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 370 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 920 430 0 1 {name=l54 lab=goff}
-C {lab_pin.sym} 880 400 0 0 {name=l55 lab=cal_en_b}
-C {lab_pin.sym} 920 400 0 1 {name=l56 lab=vdd}
-T {The pair is wide and short so it runs near weak inversion and compresses early.} -300 -400 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1700 1550 0 1 {name=l75 lab=vpd}
+C {lab_pin.sym} 1700 1610 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 1660 1580 0 0 {name=l77 lab=vbn}
+C {lab_pin.sym} 1700 1580 0 1 {name=l78 lab=vss}
+T {NB: 1/2, 1 uA from the reference} 1640 1625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=PD W=16 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1770 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 20 1830 0 1 {name=l80 lab=vpd}
+C {lab_pin.sym} -20 1800 0 0 {name=l81 lab=vpd}
+C {lab_pin.sym} 20 1800 0 1 {name=l82 lab=vdd}
+T {PD: 16 fingers of 1 um} -40 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1800 0 0 {name=PV W=16 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 1770 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 440 1830 0 1 {name=l84 lab=vcas}
+C {lab_pin.sym} 400 1800 0 0 {name=l85 lab=vpd}
+C {lab_pin.sym} 440 1800 0 1 {name=l86 lab=vdd}
+T {PV: same as PD} 380 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1800 0 0 {name=PR W=23 L=0.5 nf=23 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 1770 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 860 1830 0 1 {name=l88 lab=vbd}
+C {lab_pin.sym} 820 1800 0 0 {name=l89 lab=vpd}
+C {lab_pin.sym} 860 1800 0 1 {name=l90 lab=vdd}
+T {PR: 23 fingers, replica current} 800 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=48 L=0.5 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 1770 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1280 1830 0 1 {name=l92 lab=dpk}
+C {lab_pin.sym} 1240 1800 0 0 {name=l93 lab=vpd}
+C {lab_pin.sym} 1280 1800 0 1 {name=l94 lab=vdd}
+T {PK: 48 fingers, 48/46 of the two detectors at zero swing} 1220 1845 0 0 0.2 0.2 {}
+T {integrator and mode switches} -300 2100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2180 0 0 {name=SKA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2150 0 1 {name=l95 lab=vd}
+C {lab_pin.sym} 20 2210 0 1 {name=l96 lab=dpk}
+C {lab_pin.sym} -20 2180 0 0 {name=l97 lab=cal_en}
+C {lab_pin.sym} 20 2180 0 1 {name=l98 lab=vss}
+T {SKA: minimum} -40 2225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2180 0 0 {name=SKB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 2150 0 1 {name=l99 lab=dpk}
+C {lab_pin.sym} 440 2210 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 400 2180 0 0 {name=l101 lab=calb}
+C {lab_pin.sym} 440 2180 0 1 {name=l102 lab=vss}
+T {SKB: minimum} 380 2225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2180 0 0 {name=SDA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 2150 0 1 {name=l103 lab=vd}
+C {lab_pin.sym} 860 2210 0 1 {name=l104 lab=ddet}
+C {lab_pin.sym} 820 2180 0 0 {name=l105 lab=cal_en}
+C {lab_pin.sym} 860 2180 0 1 {name=l106 lab=vss}
+T {SDA: minimum} 800 2225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2180 0 0 {name=SDB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 2150 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 1280 2210 0 1 {name=l108 lab=ddet}
+C {lab_pin.sym} 1240 2180 0 0 {name=l109 lab=cal_en}
+C {lab_pin.sym} 1280 2180 0 1 {name=l110 lab=vdd}
+T {SDB: minimum} 1220 2225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2180 0 0 {name=SF W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 2150 0 1 {name=l111 lab=vd}
+C {lab_pin.sym} 1700 2210 0 1 {name=l112 lab=vdf}
+C {lab_pin.sym} 1660 2180 0 0 {name=l113 lab=calb}
+C {lab_pin.sym} 1700 2180 0 1 {name=l114 lab=vss}
+T {SF: minimum} 1640 2225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 0 {name=l115 lab=calbb}
+C {lab_pin.sym} 0 2430 0 0 {name=l116 lab=vd}
+T {CK: about 12 fF, lifts vd by about 0.3 V at enable} -40 2445 0 0 0.2 0.2 {}
+T {filter-mode gate level for MV and MW} -300 2700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2780 0 0 {name=NF W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 2750 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 20 2810 0 1 {name=l118 lab=tr}
+C {lab_pin.sym} -20 2780 0 0 {name=l119 lab=vbcg}
+C {lab_pin.sym} 20 2780 0 1 {name=l120 lab=vss}
+T {NF: 0.5/0.5 at 2 uA, about the density of M1 in the gyrator, so tr sits near the tank} -40 2825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2780 0 0 {name=RSH W=0.35 L=135 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2750 0 0 {name=l121 lab=tr}
+C {lab_pin.sym} 420 2810 0 0 {name=l122 lab=vdf}
+C {lab_pin.sym} 400 2780 0 0 {name=l123 lab=vss}
+T {RSH: 125 kohm, 0.25 V below the tank at 2 uA} 380 2825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2780 0 0 {name=NS W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 2750 0 1 {name=l124 lab=vdf}
+C {lab_pin.sym} 860 2810 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 820 2780 0 0 {name=l126 lab=vbn}
+C {lab_pin.sym} 860 2780 0 1 {name=l127 lab=vss}
+T {NS: 2/2, 2 uA} 800 2825 0 0 0.2 0.2 {}
+T {enable} -300 3080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3160 0 0 {name=MI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3130 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 20 3190 0 1 {name=l129 lab=calb}
+C {lab_pin.sym} -20 3160 0 0 {name=l130 lab=cal_en}
+C {lab_pin.sym} 20 3160 0 1 {name=l131 lab=vdd}
+T {MI: minimum} -40 3205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3160 0 0 {name=MJ W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 3130 0 1 {name=l132 lab=calb}
+C {lab_pin.sym} 440 3190 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 400 3160 0 0 {name=l134 lab=cal_en}
+C {lab_pin.sym} 440 3160 0 1 {name=l135 lab=vss}
+T {MJ: minimum} 380 3205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 3160 0 0 {name=MK W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 860 3130 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 860 3190 0 1 {name=l137 lab=calbb}
+C {lab_pin.sym} 820 3160 0 0 {name=l138 lab=calb}
+C {lab_pin.sym} 860 3160 0 1 {name=l139 lab=vdd}
+T {MK: minimum} 800 3205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3160 0 0 {name=ML W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 3130 0 1 {name=l140 lab=calbb}
+C {lab_pin.sym} 1280 3190 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1240 3160 0 0 {name=l142 lab=calb}
+C {lab_pin.sym} 1280 3160 0 1 {name=l143 lab=vss}
+T {ML: minimum} 1220 3205 0 0 0.2 0.2 {}
