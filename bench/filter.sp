@@ -151,7 +151,7 @@ end
 
 * mode 0: filter, input pair and calibration dummy on
 * mode 1: calibration, muted input on its dummy pair, calibration pair and sense on
-set filter_p = ( xgm.xm4 xgm.xm5 xcore.xcalcell.xmu xcore.xcalcell.xmv xcore.xcalcell.xmw )
+set filter_p = ( xgm.xm4 xgm.xm5 xcore.xcalcell.xmt xcore.xcalcell.xmv xcore.xcalcell.xmw )
 set cal_p = ( xgm.xm6 xgm.xm7 xcore.xcalcell.xmt xcore.xcalcell.xmx xcore.xcalcell.xmy )
 set cal_p = ( $cal_p xsense.xmt xsense.xmip xsense.xmin )
 foreach dev $common_n
