@@ -41,7 +41,7 @@ ccn cn inn 10n
 clp outp 0 200f
 cln outn 0 200f
 
-.param offset_design_pct = -1.2
+.param offset_design_pct = -1.5
 voffset offset_design 0 {offset_design_pct}
 
 .control

@@ -13,7 +13,7 @@ C {ipin.sym} 300 -300 0 0 {name=p6 lab=vbcg}
 C {iopin.sym} 420 -300 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
 T {tail and negative-resistance pair} -300 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT W=48 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT W=64 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -21,8 +21,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=src}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {MT: 48/0.5, three times the DAC diode, on in both modes} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MX W=48 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {MT: 64/0.5, four times the DAC diode, on in both modes} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MX W=56 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=src}
 C {lab_pin.sym} 440 30 0 1 {name=l6 lab=tankp}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=tankn}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=src}
-T {MX: 48/0.17, r at least 1.25 at ff_hot code 0; 0.17 um cuts gds to half of 0.15 um} 380 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MY W=48 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {MX: 56/0.17, sized for r of 1.25 at ff_hot code 0; 0.17 um halves the gds of 0.15 um} 380 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MY W=56 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 380 0 0 {name=CMN model=cap_mim_m3_1 W=7 L
 C {lab_pin.sym} 420 350 0 0 {name=l23 lab=tankn}
 C {lab_pin.sym} 420 410 0 0 {name=l24 lab=gmn}
 T {CMN: same as CMP} 380 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 380 0 0 {name=KMP W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 840 380 0 0 {name=KMP W=4.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 860 350 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 860 410 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 820 380 0 0 {name=l27 lab=gmp}
 C {lab_pin.sym} 860 380 0 1 {name=l28 lab=vss}
-T {KMP: 4/1, inverted in filter mode, sized to the Cgs that MX gains when on} 800 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 380 0 0 {name=KMN W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {KMP: 4.5/1, inverted in filter mode, sized to the gate capacitance MX gains when on} 800 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 380 0 0 {name=KMN W=4.5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,12 +85,12 @@ C {lab_pin.sym} 1280 410 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1240 380 0 0 {name=l31 lab=gmn}
 C {lab_pin.sym} 1280 380 0 1 {name=l32 lab=vss}
 T {KMN: same as KMP} 1220 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 380 0 0 {name=RMP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 380 0 0 {name=RMP W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 350 0 0 {name=l33 lab=calb}
 C {lab_pin.sym} 1680 410 0 0 {name=l34 lab=gmp}
 C {lab_pin.sym} 1660 380 0 0 {name=l35 lab=vss}
-T {RMP: 50 kohm, settles in 7 ns} 1640 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RMN W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+T {RMP: 150 kohm, settles in 20 ns and loads the tank little} 1640 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RMN W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l36 lab=calb}
 C {lab_pin.sym} 0 630 0 0 {name=l37 lab=gmn}
 C {lab_pin.sym} -20 600 0 0 {name=l38 lab=vss}
