@@ -41,7 +41,8 @@ ccn cn inn 10n
 clp outp 0 200f
 cln outn 0 200f
 
-.param offset_design_pct = -1.5
+* d, the same design offset that sets TARGET in betal_cal
+.include build/bench/offset_design.spice
 voffset offset_design 0 {offset_design_pct}
 
 .control

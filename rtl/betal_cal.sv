@@ -16,11 +16,12 @@ function automatic int unsigned target_count(input int offset_ppm, input int hal
 endfunction
 
 module betal_cal #(
-  // The calibration oscillation runs at (1 + d) times the filter-mode centre at the same code,
-  // where d is the offset that the calibration cell gives by design (startup bench, offset_pct
-  // at codes 0, 16 and 31). Keeping a bit while the count is at most TARGET ends on the highest
-  // code at or below it, so TARGET also sits half an LSB high (h) to centre that error.
-  parameter int OFFSET_DESIGN_PPM = 0,
+  // The calibration oscillation runs at (1 + d) times the filter-mode centre at the same code.
+  // The calibration cell holds the swing near 25 mV a side and switches in filter mode the
+  // capacitance that its pair adds when on, so d is small: -1 %, the middle of what the startup
+  // bench gives at codes 0, 16 and 31 over the corners. Keeping a bit while the count is at most
+  // TARGET ends on the highest code at or below it, so TARGET also sits half an LSB high (h).
+  parameter int OFFSET_DESIGN_PPM = -10000,
   // h is half the step from code 16 to 17, sqrt(35 / 34) - 1 on the DAC's base of 18 LSB
   parameter int HALF_LSB_PPM      = 7300,
   parameter int unsigned TARGET   = target_count(OFFSET_DESIGN_PPM, HALF_LSB_PPM)

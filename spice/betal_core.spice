@@ -1,7 +1,7 @@
 * betal core: gyrator pair, tank capacitor, Q cell, calibration cell and DAC
 
 .subckt betal_core tankp tankn code4 code3 code2 code1 code0 q2 q1 q0 cal_en
-+ vbn vbcasp vbcg vdummy vbp vdd vss
++ vbn vbcasp vbcg vbp vdd vss
 
 * active inductors
 xgyrp tankp vbcg vbp vbcasp vdd vss gyrator

@@ -4,9 +4,9 @@
 + div_clk vdd vss
 
 xgm inp inn outp outn vcm vbp mute vdd vss gm
-xcore outp outn dac4 dac3 dac2 dac1 dac0 q2 q1 q0 cal_en iref vbcasp vbcg vdummy vbp vdd vss
+xcore outp outn dac4 dac3 dac2 dac1 dac0 q2 q1 q0 cal_en iref vbcasp vbcg vbp vdd vss
 + betal_core
-xbias iref isense vbcasp vbcg vcm vdummy vdd vss bias
+xbias iref isense vbcasp vbcg vcm vdd vss bias
 
 * calibration clock path
 xsense outp outn cal_en isense tank_clk vdd vss sense

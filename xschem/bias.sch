@@ -9,9 +9,8 @@ C {opin.sym} -180 -300 0 0 {name=p2 lab=isense}
 C {opin.sym} -60 -300 0 0 {name=p3 lab=vbcasp}
 C {opin.sym} 60 -300 0 0 {name=p4 lab=vbcg}
 C {opin.sym} 180 -300 0 0 {name=p5 lab=vcm}
-C {opin.sym} 300 -300 0 0 {name=p6 lab=vdummy}
-C {iopin.sym} 420 -300 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
+C {iopin.sym} 300 -300 0 0 {name=p7 lab=vdd}
+C {iopin.sym} 420 -300 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=10 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,23 +110,4 @@ C {lab_pin.sym} 620 430 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l45 lab=iref}
 C {lab_pin.sym} 620 400 0 1 {name=l46 lab=vss}
 T {20 uA for the sense preamp} 560 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M10 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 370 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 920 430 0 1 {name=l48 lab=vdummy}
-C {lab_pin.sym} 880 400 0 0 {name=l49 lab=mirror}
-C {lab_pin.sym} 920 400 0 1 {name=l50 lab=vdd}
-T {same as M5, 10 uA into R3} 860 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R3 W=0.35 L=24.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 370 0 1 {name=l51 lab=vdummy}
-C {lab_pin.sym} 1200 430 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l53 lab=vss}
-T {about 25k, dummy gates near 0.26 V} 1160 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C3 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l54 lab=vdummy}
-C {lab_pin.sym} 0 630 0 1 {name=l55 lab=vss}
-T {0.45 pF, holds the dummy gates} -40 645 0 0 0.2 0.2 {}
 T {vbcasp rises with temperature because M3 carries a PTAT current in triode. The X-side cascodes need the room when hot, the tank-side sources when cold.} 0 -420 0 0 0.25 0.25 {}
-T {vdummy keeps the calibration cell dummy gates where the first cut had vcm, since vcm itself now sits near 0.1 V for the input tail.} 0 -380 0 0 0.25 0.25 {}
