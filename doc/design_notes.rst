@@ -31,6 +31,13 @@ Q-cell tail in triode
    and a tail under vdd do not both fit in 1.62 V at the slow corner. This was headroom attempt 1.
    The pairs are now AC-coupled (see Headroom below).
 
+DAC bit 2 light by 37 %
+   nfet_01v8 is binned on the total width, so a 4 um device of four 1 um fingers at L = 2 um
+   carries 0.63 times four single units, while 8 fingers and more carry 1.10 times. The DAC's
+   bit 2 was about 2.3 LSB, and code 4 gave less current than code 3. Every unit of the DAC and of
+   the reference mirrors is now its own 1/2 um device, repeated as an xschem instance array
+   (netlisted with brackets replaced, so device probes still work), as the layout draws them.
+
 Reference pin left floating
    The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on
    ``vbn``, so the bench current went nowhere and the whole IP sat at zero current. The diode now
@@ -99,6 +106,10 @@ Sense preamp in triode at ff_hot
 Calibration oscillator
 ----------------------
 
+The calibration-to-filter offset is the oscillation frequency over the filter-mode AC peak at the
+same code, less 1, from the startup bench at DAC codes 0, 16 and 31. TARGET rests on one design
+value d of it, so the offset must stay near d at every code and corner (offset_error row).
+
 Strong-inversion calibration cell
    A calibration cell built like the Q-cell units (eleven 1.25/0.5 um pairs on 10 uA tails) gave
    200 mV a side and ran 26 to 36 % below the filter-mode centre. The pair stays linear far
@@ -107,19 +118,61 @@ Strong-inversion calibration cell
 
 Too little negative conductance in the full circuit
    With three such units (30 uA) the tank did not start in the full circuit, because the sense
-   inputs and the dummy pairs lowered Q at code 4 from 14 to 11.4. An AC run with the cell
-   enabled gave r = 0.87. Six units gave r between 1.13 (code 0) and 1.3 (code 31) but a start-up
-   of 202 ns at code 0. Eight units (80 uA at mid code) start within 89 ns at every code.
+   inputs and the dummy pairs lowered Q at code 4 from 14 to 11.4. Eight units (80 uA at mid
+   code) started within 89 ns at every code.
 
-Calibration-to-filter offset (open)
-   In the final sizing the tank swings 51 to 97 mV a side from code 0 to code 31 at tt, and the
-   oscillation runs 5.9 to 9.4 % below the filter-mode peak at the same code. Over the four
-   corners the offset spans -4.4 to -9.4 % (startup bench in the ``signoff run`` of 2026-12-23,
-   05:13 UTC). TARGET takes out the offset at the calibrated code of the typical corner, and the
-   centre rows pass at every corner, but the spread over codes is several times the +-1 % of the
-   plan. Attempt 1 was the sizing above. The amplitude is set by the compression of the
-   calibration pair against a loss that itself falls as the frequency drops, and a regulated
-   tail is the next step.
+Swing set by compression (offset attempt 1)
+   In that first cut the tank swung 39 to 113 mV a side over codes and corners, and the offset
+   spanned -4.4 to -9.4 %, about -0.08 % for each mV of swing plus a fixed -2 to -2.6 %. TARGET
+   = 135 was fitted to the typical run.
+
+Switched gate capacitance moved the frequency
+   The old pair's gate capacitance was 24 fF off and 38 fF on, which accounted for -1.6 to -1.9 %
+   of the offset. The new cell switches in, in filter mode only, two inverted NMOS capacitors
+   (4.5/1 um behind about 100 fF) that stand in for the gate capacitance the pair gains when on.
+   What remains is under 0.35 % at tt and ss_hot and up to 0.9 % at ff_cold.
+
+Regulated swing (offset attempts 2 and 3)
+   The new cell keeps one tail always on and splits it between the cross-coupled pair and a
+   steering pair whose gate an integrator drives. Two AC-coupled NMOS detectors in weak inversion
+   are compared with a replica scaled 48/46, which holds the swing near 25 mV a side. With the
+   final gyrator the startup bench gives 21 to 30 mV at every code and corner and start-up within
+   58 ns, and the offset runs from -2.1 % (ff_cold, code 0) to +0.2 % (ss_hot and ff_hot, code 31),
+   so no single d holds it within 1 %: with d = -1 % the worst distance is about 1.2 %. The
+   gyrator's own compression coefficient is 0.0011 %/mV^2 at tt, code 31 and 0.0030 %/mV^2 cold
+   at code 0 (scratch decks with an ideal limiter in place of the cell), so even a fixed 27 mV
+   leaves about 1.4 % of spread from the gyrator alone. A smaller swing trades that against the
+   sense's 12 mV sensitivity.
+
+Short pair lost r to its own output conductance
+   At L = 0.15 um the pair's gds was 49 uS at 20 uA (ff_hot), close to a fifth of its gm. L =
+   0.17 um halves it with little threshold cost.
+
+Narrow-finger PMOS bins fail
+   pfet_01v8 with 0.5 um fingers at L = 1 um stopped ngspice (u0 < 0), and 2 um fingers at L =
+   2 um stopped it too (Vsat < 0). The cell's mirrors use 1 um fingers at L = 0.5 um.
+
+Detector drain voltage set the amplitude
+   Without a cascode the detector current moved about 15 %/V with its drain voltage, which moved
+   the loop's ratio from 1.048 to 1.108 and gave 45 to 50 mV. A cascode biased from a cascoded
+   replica diode fixed it.
+
+Detector gate bias made the loop slow
+   With 150 kohm gate bias resistors the amplitude settled with a 30 to 60 ns tail. With 50 kohm
+   it settles in about 20 ns, at the cost of a small extra tank loss.
+
+Integrator lost its reference at enable
+   Switching the reference source's gate at enable let the detectors pull the steering gate to
+   0.17 V. The reference now stays on and its drain is switched instead.
+
+Swing collapses after a large DAC step (open)
+   The cal bench at tt prints a period spread of 3.3 % in the second window. Its div_clk shows
+   the frequency 0.4 to 1.5 % low for 90 ns and then 1.7 % high before it settles, 150 ns into
+   the window. A scratch run of the startup deck with the DAC stepped from 16 to 8 shows why: the
+   swing falls from 28 mV to 2 mV for about 70 ns while the integrator slews, overshoots to
+   43 mV, and settles after 200 ns. The sense still squares it, so no edge was lost and the
+   count error is about 0.2 %, far from a decision at that step, but a faster loop or a longer
+   settle would be needed before the first bits are trusted near a boundary.
 
 Sense and divider
 -----------------
