@@ -31,12 +31,13 @@ Q-cell tail in triode
    and a tail under vdd do not both fit in 1.62 V at the slow corner. This was headroom attempt 1.
    The pairs are now AC-coupled (see Headroom below).
 
-DAC bit 2 light by 37 %
+DAC bit 2 light by 37 % (open)
    nfet_01v8 is binned on the total width, so a 4 um device of four 1 um fingers at L = 2 um
-   carries 0.63 times four single units, while 8 fingers and more carry 1.10 times. The DAC's
-   bit 2 was about 2.3 LSB, and code 4 gave less current than code 3. Every unit of the DAC and of
-   the reference mirrors is now its own 1/2 um device, repeated as an xschem instance array
-   (netlisted with brackets replaced, so device probes still work), as the layout draws them.
+   carries 0.63 times four single units, while 8 fingers and more carry 1.10 times (scratch
+   operating point at tt). The DAC's bit 2 is about 2.3 LSB, and code 4 gives less current than
+   code 3. The fix is to build every unit of the DAC and of the reference mirrors as its own
+   1/2 um device, as the layout will draw them. It was tried on the filter bench but has not yet
+   been through a full run, so it is not in this version.
 
 Reference pin left floating
    The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on

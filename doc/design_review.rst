@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had only the specification
 and the plan and who worked concrete cases by hand. A second reading of the plan added the
-injection-lock case at the end of the table. This page keeps each finding with the run in this
+injection-lock case (row 8). The first transistor cut was then run at the corners, at crossings and
+over mismatch samples, and a revision of the plan was read again; rows 9 to 17 are its findings. This page keeps each finding with the run in this
 project that covers it. Figures are from the schematic at the typical corner, from the runs named
 in the last column, from the ``signoff run`` of this configuration on 2026-12-23, unless the
 row says otherwise.
@@ -86,3 +87,68 @@ row says otherwise.
      - project row ``centre_carrier``: the cal bench at tt with the carrier present from reset
        until it fades out at 2.45 us ends on the same code as without it (1.90 % against
        1.88 %)
+   * - 9
+     - Noise and Q0 are tied in this gyrator (Q0 is at most G_x = gm2/(w0 C_X), the gain from a
+       noise current at X to the tank), and the first cut's noise figure was 37.3 dB with G_x
+       near 16.
+     - serious
+     - One attempt: C_X doubled, X fed from its own long-device mirror with no cascode, G_x 7.6
+       with Q0 at least 6.3. The noise figure is 34.0 dB at tt. The two M1 devices are 66 % of
+       the output noise, so the 15 dB stretch row stays listed with that analysis.
+     - noise bench (``g_x``, ``noise_share1_pct`` to ``noise_share3_pct`` beside ``nf_db``);
+       filter bench ``q0`` at every corner; step bench at Q code 7 with 10 samples
+   * - 10
+     - The calibration-to-filter offset moved with the oscillation amplitude (-4.4 to -9.4 %),
+       and TARGET = 135 was fitted to one run.
+     - serious
+     - A regulated calibration cell holds 21 to 30 mV a side and switches in, in filter mode,
+       the capacitance its pair adds when on. TARGET comes from d = -1 % and h in the RTL. The
+       offset still spans -2.1 to +0.2 %, so the ``offset_error`` row is listed as unmet (about
+       1.2 % against 1 %).
+     - startup bench ``offset_error_pct`` (project row ``offset_error``) at every corner; cal
+       bench at every corner and over 8 samples
+   * - 11
+     - The mute edge opened the first window on a collapsed oscillation (div_clk periods of 9.4
+       and 6.4 ns against 4.72 ns).
+     - moderate
+     - mute rises six reference cycles before the first window; the tail current is steered at
+       the tail by make-before-break switches, so vbp is not kicked.
+     - cal bench ``period_spread_pct_w1`` to ``period_spread_pct_w5``
+   * - 12
+     - The search error is one-sided, up to one LSB (3.3 % low at code 0).
+     - serious
+     - TARGET is raised by h = 0.73 %, half the step from code 16 to 17. The two counters keep
+       their own window synchronisers, so the sum can be odd.
+     - cal bench at ff_cold (code 12); the RTL bench around a tank model
+   * - 13
+     - Tails without headroom at 1.62 V (Q-cell tail -121 mV at ss_hot).
+     - serious
+     - Q-cell pairs AC-coupled and biased at vss, vcm at 0.09 V, the input tail steered at the
+       tail, PMOS cascodes in wells on their own sources, the tank level set between M1 and M2.
+       Filter mode keeps at least 146 mV, but with the oscillation on, M2 keeps 110 to 125 mV
+       at the cold corners, so the ``headroom`` row is listed where it misses.
+     - filter bench ``headroom_mv`` (project row ``headroom``) at every corner, in filter mode
+       and with the calibration cell on
+   * - 14
+     - The centre could not be measured where Q is low (ff, 85 C, 1.62 V: the ring died before
+       its eleventh crossing).
+     - serious
+     - The cal bench reads five ring periods after a 20 mV step. The crossing is a project
+       corner, ff_hot, so every row without a corner list runs there.
+     - cal, filter and startup benches at ff_hot
+   * - 15
+     - The main figure had no mismatch row.
+     - moderate
+     - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt.
+     - that row
+   * - 16
+     - The gain, compression and noise budgets of the revision did not agree.
+     - moderate
+     - Gain budget 10 dB, compression at least -30 dBm (the input pair is 55 um for that), noise
+       from the estimate of row 9.
+     - compression bench (-29.8 dBm at tt); gain row
+   * - 17
+     - The plot generator needed a package that nothing installed.
+     - minor
+     - ``make plots`` installs matplotlib and draws every committed PNG.
+     - ``make plots`` in a clean clone
