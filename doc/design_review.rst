@@ -6,7 +6,7 @@ and the plan and who worked concrete cases by hand. A second reading of the plan
 injection-lock case (row 8). The first transistor cut was then run at the corners, at crossings and
 over mismatch samples, and a revision of the plan was read again; rows 9 to 17 are its findings. This page keeps each finding with the run in this
 project that covers it. Figures are from the schematic at the typical corner, from the runs named
-in the last column, from the ``signoff run`` of this configuration on 2026-12-23, unless the
+in the last column, from the ``signoff run`` of this configuration on 2026-12-23 (rows 9 to 17: 09:49 to 10:10 UTC, commit 0b58361), unless the
 row says otherwise.
 
 .. list-table::

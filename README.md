@@ -24,46 +24,40 @@ q_code[2:0], div_clk
 ## Results
 
 Every figure below comes from the schematic (xschem leaves netlisted with junction areas and
-estimated wire loads, hand-written SPICE above them), not from a layout. All of them come from
-one run, `signoff run signoff/betal.toml` of 2026-12-23, 05:13 to 05:26 UTC, on the commit that
-added the no-reference rows, at the four locked corners: tt (1.80 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). Where a row is judged at one corner,
-the table says so.
+estimated wire loads, hand-written SPICE above them), not from a layout. They come from one run,
+`signoff run signoff/betal.toml` of 2026-12-23, 09:49 to 10:10 UTC, on commit 0b58361 (the circuit
+of this version), at the four locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C) and ff_cold (1.98 V, -40 C), and at the project corner ff_hot (ff, 1.62 V, 85 C,
+passives high).
 
-| Row | Limit | Result (worst of the corners) | Status |
+| Row | Limit | Result (worst) | Status |
 |---|---|---|---|
-| Centre after calibration, tt | at most 4 % | 1.88 % (932 MHz, DAC code 16) | met on the schematic |
-| Centre after calibration | at most 4 % | 1.04 to 1.88 % | met on the schematic |
-| Calibration time after reset | at most 2.5 us | 2.29 us | met |
-| Power in filter mode, tt | at most 20 mW | 1.65 mW | met |
-| Gain at centre | at least 6 dB | 11.1 dB (ss_hot), 13.0 dB at tt | met on the schematic; extracted layout not built |
-| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 71.6 to 97.7 MHz | met on the schematic; extracted layout not built |
-| S11 at 915 MHz | at most -10 dB | -21.7 dB (ff_cold) | met on the schematic; extracted layout not built |
-| Supply rejection, 30 mismatch samples, tt | at least 30 dB | 32.1 dB (sample 24) | met |
-| Step decay, Q code 7, codes 0/16/31, 10 samples | at most 0.5 | 0.30 (ss_cold) | met |
-| Start-up of the calibration oscillation, codes 0/16/31 | at most 150 ns | 82.9 ns (ss_hot, code 0) | met |
-| Centre with a -30 dBm carrier at 910 MHz, tt | at most 4 % | 1.90 % | met (project row) |
-| No reference current, tt | ends by 2.5 us with cal_fail | 2.29 us, cal_fail high, code 31 | met (project rows) |
-| RTL bench of betal_cal | 0 failures | 0 of 191 checks | met |
-| Reset test in Icarus | 0 unknown outputs | 0 | met |
-| Model against transistors | at most 2 % | not built | pending |
-| Setup and hold slack, routing of the logic | 0 ns, 0 | not built | pending |
-| Noise figure, tt (stretch) | at most 15 dB | 37.3 dB, estimated from .noise | missed |
-| Input 1 dB compression, tt (stretch) | at least -30 dBm | -29.2 dBm | met |
+| Centre after calibration, tt | at most 4 % | 0.79 % | met on the schematic |
+| Centre after calibration, every corner | at most 4 % | 0.14 to 1.18 % | met on the schematic |
+| Centre over 8 mismatch samples, tt | at most 4 % | 19.4 % in sample 2 | missed (listed) |
+| Calibration time after reset | at most 2.5 us | 2.35 us | met |
+| Power in filter mode, tt | at most 20 mW | 1.79 mW | met |
+| Gain at centre | at least 6 dB | 11.2 dB (ff_hot) | met on the schematic; layout not drawn |
+| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 63.3 to 92.7 MHz | met on the schematic; layout not drawn |
+| S11 at 915 MHz | at most -10 dB | -21.6 dB (ff_cold) | met on the schematic; layout not drawn |
+| Supply rejection, 30 samples, tt | at least 30 dB | 37.1 dB | met |
+| Step decay, Q code 7, 10 samples | at most 0.5 | 0.27 | met |
+| Start-up of the calibration oscillation | at most 150 ns | 58.3 ns (ff_hot) | met |
+| Offset from d = -1 %, codes 0, 16, 31 | at most 1 % (project row) | 1.22 % (ss_hot) | missed (listed) |
+| Headroom, filter mode and calibration | at least 150 mV (project row) | 111 mV (ff_cold) | missed (listed) |
+| Centre with a -30 dBm carrier, tt | at most 4 % | 0.54 % | met |
+| No reference current, tt | ends by 2.5 us with cal_fail | 2.35 us, cal_fail high | met |
+| RTL bench, reset test | 0 failures, 0 unknown | 0, 0 | met |
+| Model against transistors; slack and routing of the logic | | not built | pending |
+| Noise figure, tt (stretch) | at most 15 dB | 34.3 dB | missed |
+| Input 1 dB compression, tt (stretch) | at least -30 dBm | -29.7 dBm | met |
 
-The filter bench also prints Q0 (5.5 to 7.0), r at Q code 7 (0.59 to 0.72) and the least
-Vds - Vdsat over the saturated devices, which is 126 mV at tt, 146 mV at ff_cold, and negative at
-ss_cold (-33 mV) and ss_hot (-121 mV) in the Q-cell tail. The calibration oscillation runs 4.4 to
-9.4 % below the filter-mode peak at the same code (startup bench). doc/design_review.rst and
-doc/design_notes.rst give the detail.
-
-![Filter response at tt](doc/filter_response_tt.png)
-
-The plot is drawn by `python3 -m betal.plots` from the filter bench run at tt of the run above
-(trim code 15).
-
-Rows not yet met at every corner, and the parts still to be built, are listed in
-`signoff/pending`, which every `signoff run` prints.
+The calibration oscillation is held at 21 to 30 mV a side by a regulated calibration cell, and
+TARGET is computed in betal_cal from the design offset d = -1 % and half a mid-range LSB. The
+filter bench prints the headroom in each mode and the device that sets it, and the cal bench
+prints the div_clk period spread inside each counting window. Open rows and parts still to be
+built are listed in `signoff/pending`; doc/design_notes.rst and doc/design_review.rst give the
+detail.
 
 ## Ports
 
@@ -88,13 +82,14 @@ div_clk output feeds the logic.
 | Step | Reference cycles | Action |
 |---|---|---|
 | reset release | 2 | rst_n synchronised |
-| start | 9 | cal_en high, q = 4, DAC = 10000; the 100 ohm source's own noise starts the oscillation |
+| start | 12 | cal_en high, q = 4, DAC = 10000; the 100 ohm source's own noise starts the oscillation |
 | search | 5 x 16 window + 5 x 3 read + 4 x 2 settle | mute high; half-cycles of div_clk counted in each window; a trial bit is kept when the count is at most TARGET |
 | done | 1 | cal_en and mute low, q = q_code, done high |
-| total | 115 (2.30 us) | |
+| total | 118 (2.36 us) | |
 
-TARGET is 135 half-cycles. It is set from the typical cal run, because the oscillation runs about
-8 % below the filter-mode centre at the calibrated code.
+TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -1 % (the design offset of
+the calibration oscillation) and h = 0.73 % (half the step from code 16 to 17). The start step is
+12 cycles and mute rises 6 cycles before the first window, so the sequence takes 118 cycles.
 
 ## Building and checking
 
@@ -109,6 +104,7 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 | `make demo` | calibrates the whole circuit at the typical corner and prints the result |
 | `make test` | the pytest suite of the measurement code |
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
+| `make plots` | installs matplotlib and draws the committed plots from filter bench runs |
 
 `.ci/run` installs the Python packages and calls `make check`. To work on one bench at one
 corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
