@@ -10,7 +10,8 @@ vdd vdd 0 {vdd}
 biref vdd iref i=10u*(temper+273.15)/300.15
 rref vdd iref 10meg
 
-* pins: Q code 4, calibration cell enabled at 10 ns, input pair muted 130 ns later as in calibration
+* pins: Q code 4, calibration cell enabled at 10 ns, input pair muted 130 ns later (the logic mutes
+* 120 ns after enable), so the oscillation is measured muted, as it is counted
 vd4 d4s 0 0
 vd3 d3s 0 0
 vd2 d2s 0 0

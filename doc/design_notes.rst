@@ -145,6 +145,14 @@ Regulated swing (offset attempts 2 and 3)
    leaves about 1.4 % of spread from the gyrator alone. A smaller swing trades that against the
    sense's 12 mV sensitivity.
 
+Oscillation dies in a mismatch sample (open, attempt 1)
+   In sample 2 of the 8 at tt (``signoff run`` of 09:49 UTC, commit 0b58361) div_clk gives two
+   periods in the first window and stops by the fourth, so cal_fail rises and the search ends on
+   code 31 (1092 MHz, 19.4 % off). The loop compares two weak-inversion detectors with a replica
+   scaled by only 4.35 %, which is of the order of their mismatch, so the loop can hold the
+   swing at zero. A larger ratio with a lower detector gain, or larger detector devices, is the
+   next step.
+
 Short pair lost r to its own output conductance
    At L = 0.15 um the pair's gds was 49 uS at 20 uA (ff_hot), close to a fifth of its gm. L =
    0.17 um halves it with little threshold cost.
@@ -284,6 +292,37 @@ Compression limits the input pair
    The tank compresses gradually from about 10 mV a side, so gain and input P1dB trade dB for dB.
    With the cascode wells on their sources Q0 rose, and the 60 um input pair compressed at
    -30.05 dBm. At 55 um it is -29.8 dBm.
+
+Core layout
+-----------
+
+The core was drawn in Magic Tcl, on a branch of its own until it meets its rows. DRC is clean in
+Magic and KLayout and netgen matches it.
+
+Layout wiring pushes the tank to the end of the DAC range (open)
+   The extracted core adds about 173 fF to each tank node and 11 fF to node x, against the 5 fF
+   and 2 fF of the schematic's estimate. Moving the passives beside the tank risers and spacing
+   the tank tracks cut it from 185 fF. The trim code rises from 13 to 28 at tt and saturates at
+   31 at both ss corners (851 and 865 MHz), and the bandwidth at ff_cold is 128 MHz (scratch copy
+   of the filter bench on the extracted core, all four corners). Shorter tank wiring or more DAC
+   range is needed.
+
+Headroom probes void runs on an extracted core
+   The filter bench reads device probes such as ``@m.xdut.xcore.xgyrp.xm1...``, which do not exist
+   in the flat extracted netlist, so every run errors. The headroom figure must come from a bench
+   that simulates the schematic.
+
+Staggered gate contacts shorted to the guard ring
+   The search for the lower gate contacts also caught the guard ring's metal1 and shorted gates to
+   the supplies. The search window now stops short of the ring. LVS caught it.
+
+Tank riser shorted to cal_en
+   The Q cell's tank riser, carried up to the calibration cell, met that cell's cal_en riser at
+   the same x. The tank now reaches the calibration cell on metal4. LVS caught it.
+
+Serpentine resistors extract short
+   A 0.35 um serpentine extracts about 4.16 um shorter than its segments, less 0.13 um per bend,
+   so L = 55 read 52.63 and LVS failed. The segments are drawn longer and rounded to 10 nm.
 
 Benches and logic
 -----------------

@@ -139,7 +139,8 @@ row says otherwise.
    * - 15
      - The main figure had no mismatch row.
      - moderate
-     - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt.
+     - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt. It misses
+       in sample 2, where the calibration oscillation dies (listed).
      - that row
    * - 16
      - The gain, compression and noise budgets of the revision did not agree.

@@ -113,9 +113,8 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23 05:30 to 05:41 UTC | 11.8 minutes (build, 27 tests, `signoff run`) |
-| cal bench at tt within that run, one ngspice thread | 6.9 minutes |
-| `signoff run signoff/betal.toml` of the results above, 8 cores | 12.8 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23 11:43 to 12:01 UTC, commit 437afb4 | 18.3 minutes (build, 50 tests, `signoff run`) |
+| `signoff run signoff/betal.toml` of the results above, 8 cores | 20.5 minutes |
 
 The clean-clone run gave the same figures as the table above.
 
