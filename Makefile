@@ -17,7 +17,7 @@ netlists: $(NETLISTS)
 # xschem exits 0 on some failures, so the netlist itself is checked
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}' \
 		-o $(abspath $(@D)) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@
 

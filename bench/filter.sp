@@ -130,7 +130,7 @@ alter vq0 dc = 0
 
 * devices on in both modes
 set common_n = ( xcore.xgyrp.xm1 xcore.xgyrp.xm2 xcore.xgyrp.xm10 xcore.xgyrn.xm1 xcore.xgyrn.xm2 )
-set common_n = ( $common_n xcore.xgyrn.xm10 xcore.xdac.xm1 )
+set common_n = ( $common_n xcore.xgyrn.xm10 xcore.xdac.xm1_0_ )
 set common_p = ( xcore.xgyrp.xm3 xcore.xgyrp.xm4 xcore.xgyrp.xm5 xcore.xgyrp.xm6 )
 set common_p = ( $common_p xcore.xgyrn.xm3 xcore.xgyrn.xm4 xcore.xgyrn.xm5 xcore.xgyrn.xm6 )
 set common_p = ( $common_p xcore.xgyrp.xm7 xcore.xgyrp.xm8 xcore.xgyrn.xm7 xcore.xgyrn.xm8 )
@@ -145,7 +145,8 @@ foreach bit 0 1 2 3 4
   let weight = 2 ^ $bit
   if floor($best / weight) - 2 * floor($best / weight / 2) > 0.5
     let unit = $bit + 2
-    set common_n = ( $common_n xcore.xdac.xm$&unit )
+    set unit = $&unit
+    set common_n = ( $common_n xcore.xdac.xm{$unit}_0_ )
   end
 end
 

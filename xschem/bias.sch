@@ -11,7 +11,7 @@ C {opin.sym} 60 -300 0 0 {name=p4 lab=vbcg}
 C {opin.sym} 180 -300 0 0 {name=p5 lab=vcm}
 C {iopin.sym} 300 -300 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 420 -300 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=10 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1[9:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=iref}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {10 units of 1u/2u, 1 uA each from the 10 uA reference} -40 45 0 0 0.2 0.2 {}
+T {10 single 1u/2u units, 1 uA each, the same device as the DAC units} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -38,7 +38,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
 T {triode, sets vbcasp near 40 mV cold and 90 mV hot} 560 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=10 L=2 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4[9:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +101,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=C2 model=cap_mim_m3_1 W=15 L
 C {lab_pin.sym} 300 370 0 1 {name=l41 lab=vbcg}
 C {lab_pin.sym} 300 430 0 1 {name=l42 lab=vss}
 T {0.45 pF, common-gate reference} 260 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M9 W=20 L=2 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M9[19:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

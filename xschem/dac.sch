@@ -14,7 +14,7 @@ C {ipin.sym} 420 -300 0 0 {name=p7 lab=vbcasp}
 C {opin.sym} 540 -300 0 0 {name=p8 lab=vbp}
 C {iopin.sym} 660 -300 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 780 -300 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=18 L=2 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1[17:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbn}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {always-on base of 18 LSB} -40 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2[0:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l10 lab=unit0}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=code0}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
 T {switch, drops under 10 mV} 560 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3 W=2 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M3[1:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=unit1}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=code1}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vss}
 T {switch, drops under 10 mV} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 W=4 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4[3:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 320 230 0 1 {name=l26 lab=unit2}
 C {lab_pin.sym} 280 200 0 0 {name=l27 lab=code2}
 C {lab_pin.sym} 320 200 0 1 {name=l28 lab=vss}
 T {switch, drops under 10 mV} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5 W=8 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5[7:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 920 230 0 1 {name=l34 lab=unit3}
 C {lab_pin.sym} 880 200 0 0 {name=l35 lab=code3}
 C {lab_pin.sym} 920 200 0 1 {name=l36 lab=vss}
 T {switch, drops under 10 mV} 860 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M6 W=16 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M6[15:0] W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,3 +131,4 @@ C {lab_pin.sym} 620 430 0 1 {name=l50 lab=vbp}
 C {lab_pin.sym} 580 400 0 0 {name=l51 lab=vbcasp}
 C {lab_pin.sym} 620 400 0 1 {name=l52 lab=pcas}
 T {cascode matches the tank sources, own well on its source} 560 445 0 0 0.2 0.2 {}
+T {Every mirror unit is its own 1u/2u device, repeated rather than folded, because the kit bins nfet_01v8 on the total width and a 4 um device of four fingers carries 37 % less than four single units.} 0 -420 0 0 0.25 0.25 {}
