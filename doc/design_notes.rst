@@ -31,13 +31,14 @@ Q-cell tail in triode
    and a tail under vdd do not both fit in 1.62 V at the slow corner. This was headroom attempt 1.
    The pairs are now AC-coupled (see Headroom below).
 
-DAC bit 2 light by 37 % (open)
+DAC bit 2 light by 37 %
    nfet_01v8 is binned on the total width, so a 4 um device of four 1 um fingers at L = 2 um
    carries 0.63 times four single units, while 8 fingers and more carry 1.10 times (scratch
-   operating point at tt). The DAC's bit 2 is about 2.3 LSB, and code 4 gives less current than
-   code 3. The fix is to build every unit of the DAC and of the reference mirrors as its own
-   1/2 um device, as the layout will draw them. It was tried on the filter bench but has not yet
-   been through a full run, so it is not in this version.
+   operating point at tt). The DAC's bit 2 was about 2.3 LSB, and code 4 gave less current than
+   code 3. Every unit of the DAC and of the reference mirrors is now its own 1/2 um device (an
+   xschem instance array), as the layout draws them. A scratch copy of the filter bench that
+   finds the AC centre at all 32 codes at tt (commit 3d58a6c) gives a monotonic 655 to 1109 MHz,
+   with steps from 3.4 % at code 0 to 0.9 % at code 31.
 
 Reference pin left floating
    The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on
