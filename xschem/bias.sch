@@ -56,7 +56,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=mirror}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=mirror}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
 T {eight 4u/0.5u units, low Vdsat for M6} 1160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 W=64 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,21 +64,45 @@ C {lab_pin.sym} 20 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l22 lab=vbcg}
 C {lab_pin.sym} -20 200 0 0 {name=l23 lab=mirror}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
-T {same as M5, 10 uA into the gate replica} -40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {two M5 units, 20 uA into the multiplier} -40 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M7 W=1 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 170 0 1 {name=l25 lab=vbcg}
-C {lab_pin.sym} 320 230 0 1 {name=l26 lab=cgres}
-C {lab_pin.sym} 280 200 0 0 {name=l27 lab=vbcg}
+C {lab_pin.sym} 320 230 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 280 200 0 0 {name=l27 lab=cgtap}
 C {lab_pin.sym} 320 200 0 1 {name=l28 lab=vss}
-T {M1 replica, source lifted like the tank} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 170 0 1 {name=l29 lab=cgres}
-C {lab_pin.sym} 600 230 0 1 {name=l30 lab=vss}
+T {M2 replica, about 15 uA at the current density of M2} 260 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 170 0 1 {name=l29 lab=vbcg}
+C {lab_pin.sym} 600 230 0 1 {name=l30 lab=cgtap}
 C {lab_pin.sym} 580 200 0 0 {name=l31 lab=vss}
-T {about 28k, sets the tank where M1 when hot and M2 when cold keep the same room} 560 245 0 0 0.2 0.2 {}
+T {one unit over three, vbcg = 4/3 Vgs of M7} 560 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 570 0 1 {name=l47 lab=cgtap}
+C {lab_pin.sym} 600 630 0 1 {name=l48 lab=cgmid}
+C {lab_pin.sym} 580 600 0 0 {name=l49 lab=vss}
+T {same unit as R1} 560 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 570 0 1 {name=l50 lab=cgmid}
+C {lab_pin.sym} 900 630 0 1 {name=l51 lab=cglow}
+C {lab_pin.sym} 880 600 0 0 {name=l52 lab=vss}
+T {same unit as R1} 860 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 570 0 1 {name=l53 lab=cglow}
+C {lab_pin.sym} 1200 630 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=l55 lab=vss}
+T {same unit as R1} 1160 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 570 0 1 {name=l56 lab=cgtap}
+C {lab_pin.sym} 20 630 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l58 lab=iref}
+C {lab_pin.sym} 20 600 0 1 {name=l59 lab=vss}
+T {one 1 uA unit through R1 adds about 0.1 V PTAT} -40 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M8 W=32 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,3 +135,4 @@ C {lab_pin.sym} 580 400 0 0 {name=l45 lab=iref}
 C {lab_pin.sym} 620 400 0 1 {name=l46 lab=vss}
 T {20 uA for the sense preamp} 560 445 0 0 0.2 0.2 {}
 T {vbcasp rises with temperature because M3 carries a PTAT current in triode. The X-side cascodes need the room when hot, the tank-side sources when cold.} 0 -420 0 0 0.25 0.25 {}
+T {vbcg is 4/3 of the Vgs of an M2 replica plus 1 uA PTAT through R1. M1 drops about the Vgs of M2, so the tank sits near a third of X plus 0.1 V PTAT. The Vgs part holds M1 its room, the PTAT part follows the Vdsat of M2.} 0 -380 0 0 0.25 0.25 {}
