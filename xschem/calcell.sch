@@ -12,6 +12,10 @@ C {ipin.sym} 180 -300 0 0 {name=p5 lab=vbn}
 C {ipin.sym} 300 -300 0 0 {name=p6 lab=vbcg}
 C {iopin.sym} 420 -300 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
+T {calcell: calibration oscillator with amplitude control} -300 -560 0 0 0.4 0.4 {}
+T {MV and MW take the tail in filter mode, so the tank current is the same in both modes and MX and MY are off.} -300 -420 0 0 0.25 0.25 {}
+T {KMP and KMN are inverted in filter mode only. They stand in for the gate capacitance that MX and MY add when on, so the tank frequency does not move between modes.} -300 -460 0 0 0.25 0.25 {}
+T {vd integrates the detector current against PK. CK lifts vd at enable so the pair starts at once, and SF parks it 0.25 V under the tank in filter mode.} -300 -500 0 0 0.25 0.25 {}
 T {tail and negative-resistance pair} -300 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT W=64 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,7 +34,7 @@ C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=src}
 C {lab_pin.sym} 440 30 0 1 {name=l6 lab=tankp}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=tankn}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=src}
-T {MX: 56/0.17, sized for r of 1.25 at ff_hot code 0; 0.17 um halves the gds of 0.15 um} 380 45 0 0 0.2 0.2 {}
+T {MX: 56/0.17, keeps r above 1.25 at ff_hot code 0; 0.17 um halves the gds of 0.15 um} 380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MY W=56 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
