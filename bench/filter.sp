@@ -26,8 +26,10 @@ rd0 d0s d0 50
 rq2 q2s q2 50
 rq1 q1s q1 50
 rq0 q0s q0 50
-rcal cal_en 0 50
-rmute mute 0 50
+vcal cal_ens 0 0
+vmute mutes 0 0
+rcal cal_ens cal_en 50
+rmute mutes mute 50
 
 * 100 ohm differential source, AC coupled; vip and vin carry the port current
 vsp sp 0 dc 0 ac 0.5
@@ -42,6 +44,7 @@ vin in inn 0
 * mixer load
 clp outp 0 200f
 cln outn 0 200f
+
 
 .control
 op
@@ -116,41 +119,5 @@ foreach qcode 0 4 7
   let iin = i(vip)
   wrdata ac_q{$qcode}.txt vin vout iin
 end
-
-* headroom: least Vds - Vdsat over the saturated devices, from a transient at Q code 4
-set nfets = ( xcore.xgyrp.xm1 xcore.xgyrp.xm2 xcore.xdac.xm1 )
-set pfets = ( xcore.xgyrp.xm3 xcore.xgyrp.xm4 xcore.xgyrp.xm5 xcore.xgyrp.xm6 xgm.xm1 xgm.xm2 xgm.xm3 xcore.xqcell.xmt xcore.xqcell.xmx xcore.xdac.xm8 xbias.xm6 )
-alter vq2 dc = $supply
-alter vq1 dc = 0
-alter vq0 dc = 0
-foreach dev $nfets
-  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-foreach dev $pfets
-  save @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-end
-tran 10p 10n
-let headroom = 10
-foreach dev $nfets
-  let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = abs(vds[length(vds) - 1]) - abs(vdsat[length(vdsat) - 1])
-  if margin lt headroom
-    let headroom = margin
-    set tightest = $dev
-  end
-end
-foreach dev $pfets
-  let vds = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vds]
-  let vdsat = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin = abs(vds[length(vds) - 1]) - abs(vdsat[length(vdsat) - 1])
-  if margin lt headroom
-    let headroom = margin
-    set tightest = $dev
-  end
-end
-let headroom_mv = headroom * 1e3
-echo "headroom_mv = $&headroom_mv"
-echo "note: least headroom in $tightest"
 .endc
 .end

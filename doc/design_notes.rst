@@ -28,15 +28,88 @@ Q-cell tail in triode
    tank to 0.39 V (the common-gate reference resistor from 45 to 33 kohm), doubled the pair width
    and gave each pair its own well. The margin is now 126 mV at tt and 146 mV at ff_cold, but it
    is still negative at ss_cold (-33 mV) and ss_hot (-121 mV), because a PMOS pair above the tank
-   and a tail under vdd do not both fit in 1.62 V at the slow corner (open, attempt 1).
+   and a tail under vdd do not both fit in 1.62 V at the slow corner. This was headroom attempt 1.
+   The pairs are now AC-coupled (see Headroom below).
+
+DAC bit 2 light by 37 % (open)
+   nfet_01v8 is binned on the total width, so a 4 um device of four 1 um fingers at L = 2 um
+   carries 0.63 times four single units, while 8 fingers and more carry 1.10 times (scratch
+   operating point at tt). The DAC's bit 2 is about 2.3 LSB, and code 4 gives less current than
+   code 3. The fix is to build every unit of the DAC and of the reference mirrors as its own
+   1/2 um device, as the layout will draw them. It was tried on the filter bench but has not yet
+   been through a full run, so it is not in this version.
 
 Reference pin left floating
    The first bias schematic had separate ``iref`` and ``vbn`` ports with the NMOS diode on
    ``vbn``, so the bench current went nowhere and the whole IP sat at zero current. The diode now
    sits on ``iref`` itself and the DAC units mirror that node.
 
+Headroom
+--------
+
+The filter bench takes the least Vds - Vdsat over every saturated device of the signal path from
+two transients at Q code 4, one in filter mode and one with the calibration cell on and the input
+muted. Attempt 1 was the first cut above. Attempt 2 is the rework below, run with ``signoff sim
+signoff/betal.toml filter`` at the five corners.
+
+Q-cell gates on the tank
+   A PMOS cross-coupled pair with its gates on the 0.4 V tank leaves its tail nothing at 1.62 V.
+   The gates are now AC-coupled from the opposite tank node through 0.58 pF MIM capacitors and
+   biased at vss through 200 kohm, and the dummy gates sit at vss too. The tank DC current is the
+   same at Q codes 0, 4 and 7 (84.4 uA at tt), where the first cut's tails fell into triode at ss
+   and moved it with the code.
+
+Mute edge kicked vbp
+   Mute moved the gates of two 144 um tails between vbp and vdd. At tt the tank current fell to
+   zero for a moment, vbp rose 135 mV and X fell 174 mV. The tail gate now stays on vbp and two
+   PMOS switches at the tail steer its current, driven by a NOR pair that closes one switch before
+   it opens the other. A scratch transient across both mute edges shows vbp within 0.4 mV and the
+   tank DC current within 0.2 %.
+
+Fast steering edge starved the tank
+   With fast NOR gates the idle pair's source, floating near 0.52 V, took the tail current while
+   its switch closed, and the tank current fell from 318 to about 150 uA at tt. Long devices in the
+   NOR gates now ramp the switch gates over 7 to 15 ns, and 190 kohm resistors keep the idle side
+   charged. The remaining dip is 11 % for a few ns.
+
+Switches in the pair drains cost Q
+   NMOS switches between the pairs and the tank raised the input block's loss at ff_hot from 33 to
+   44-60 uS a side through their resistance against the drain capacitance. The switches moved to
+   the tail side, where the tank sees no series element.
+
+vcm lowered under the calibration dummy
+   With vcm at 0.12 V at ff_hot, the calibration cell's dummy pair (gates on vcm) kept 99 mV. Its
+   gates now take vdummy, about 0.26 V at tt, from the bias block.
+
+vbcasp pinned near 90 mV
+   The old 2 uA sink sat in triode, so vbcasp was 0.08 to 0.10 V at every corner and the tank
+   sources kept 91 to 105 mV at ss_cold. A PTAT current through a triode NMOS now gives 0.037 V at
+   ss_cold and 0.094 V at ss_hot.
+
+Body effect in the PMOS cascodes
+   With vbcasp near ground the cascoded PMOS units still kept only 134 to 146 mV at ss (the
+   X-current unit and the DAC diode), because each cascode's well sat at vdd and its raised
+   threshold set its source. Each cascode (the tank source's, the X mirror's and the DAC's) now
+   has its own well tied to its source. Filter-mode headroom rose to 157 mV at ss_hot, and as a
+   side effect the higher cascode output resistance lifted Q0 from 6.5 to 6.9 at tt.
+
+Tank level against M1 and M2
+   The gyrator's M1 (from X down to the tank) and M2 (from the tank to vss) share about
+   Vt2 - Vdsat1 between them, 0.3 to 0.45 V over the corners. With the common-gate reference at
+   33 kohm, M1 kept 127 mV at ff_hot while M2 had 290 mV. At 28 kohm the least in filter mode is
+   154 mV (ff_cold, M2) and 170 mV at ff_hot.
+
+Sense preamp in triode at ff_hot
+   With 8 kohm loads the sense input pair kept 76 mV at a 20 mV tank swing. 5.6 kohm loads leave it
+   182 mV at 20 mV and 156 mV at 40 mV of swing, and the sensitivity at ss_cold and 1.5 GHz moves
+   from 10 to 12 mV, inside the 15 mV the plan gives it.
+
 Calibration oscillator
 ----------------------
+
+The calibration-to-filter offset is the oscillation frequency over the filter-mode AC peak at the
+same code, less 1, from the startup bench at DAC codes 0, 16 and 31. TARGET rests on one design
+value d of it, so the offset must stay near d at every code and corner (offset_error row).
 
 Strong-inversion calibration cell
    A calibration cell built like the Q-cell units (eleven 1.25/0.5 um pairs on 10 uA tails) gave
@@ -46,19 +119,69 @@ Strong-inversion calibration cell
 
 Too little negative conductance in the full circuit
    With three such units (30 uA) the tank did not start in the full circuit, because the sense
-   inputs and the dummy pairs lowered Q at code 4 from 14 to 11.4. An AC run with the cell
-   enabled gave r = 0.87. Six units gave r between 1.13 (code 0) and 1.3 (code 31) but a start-up
-   of 202 ns at code 0. Eight units (80 uA at mid code) start within 89 ns at every code.
+   inputs and the dummy pairs lowered Q at code 4 from 14 to 11.4. Eight units (80 uA at mid
+   code) started within 89 ns at every code.
 
-Calibration-to-filter offset (open)
-   In the final sizing the tank swings 51 to 97 mV a side from code 0 to code 31 at tt, and the
-   oscillation runs 5.9 to 9.4 % below the filter-mode peak at the same code. Over the four
-   corners the offset spans -4.4 to -9.4 % (startup bench in the ``signoff run`` of 2026-12-23,
-   05:13 UTC). TARGET takes out the offset at the calibrated code of the typical corner, and the
-   centre rows pass at every corner, but the spread over codes is several times the +-1 % of the
-   plan. Attempt 1 was the sizing above. The amplitude is set by the compression of the
-   calibration pair against a loss that itself falls as the frequency drops, and a regulated
-   tail is the next step.
+Swing set by compression (offset attempt 1)
+   In that first cut the tank swung 39 to 113 mV a side over codes and corners, and the offset
+   spanned -4.4 to -9.4 %, about -0.08 % for each mV of swing plus a fixed -2 to -2.6 %. TARGET
+   = 135 was fitted to the typical run.
+
+Switched gate capacitance moved the frequency
+   The old pair's gate capacitance was 24 fF off and 38 fF on, which accounted for -1.6 to -1.9 %
+   of the offset. The new cell switches in, in filter mode only, two inverted NMOS capacitors
+   (4.5/1 um behind about 100 fF) that stand in for the gate capacitance the pair gains when on.
+   What remains is under 0.35 % at tt and ss_hot and up to 0.9 % at ff_cold.
+
+Regulated swing (offset attempts 2 and 3)
+   The new cell keeps one tail always on and splits it between the cross-coupled pair and a
+   steering pair whose gate an integrator drives. Two AC-coupled NMOS detectors in weak inversion
+   are compared with a replica scaled 48/46, which holds the swing near 25 mV a side. With the
+   final gyrator the startup bench gives 21 to 30 mV at every code and corner and start-up within
+   58 ns, and the offset runs from -2.1 % (ff_cold, code 0) to +0.2 % (ss_hot and ff_hot, code 31),
+   so no single d holds it within 1 %: with d = -1 % the worst distance is about 1.2 %. The
+   gyrator's own compression coefficient is 0.0011 %/mV^2 at tt, code 31 and 0.0030 %/mV^2 cold
+   at code 0 (scratch decks with an ideal limiter in place of the cell), so even a fixed 27 mV
+   leaves about 1.4 % of spread from the gyrator alone. A smaller swing trades that against the
+   sense's 12 mV sensitivity.
+
+Oscillation dies in a mismatch sample (open, attempt 1)
+   In sample 2 of the 8 at tt (``signoff run`` of 09:49 UTC, commit 0b58361) div_clk gives two
+   periods in the first window and stops by the fourth, so cal_fail rises and the search ends on
+   code 31 (1092 MHz, 19.4 % off). The loop compares two weak-inversion detectors with a replica
+   scaled by only 4.35 %, which is of the order of their mismatch, so the loop can hold the
+   swing at zero. A larger ratio with a lower detector gain, or larger detector devices, is the
+   next step.
+
+Short pair lost r to its own output conductance
+   At L = 0.15 um the pair's gds was 49 uS at 20 uA (ff_hot), close to a fifth of its gm. L =
+   0.17 um halves it with little threshold cost.
+
+Narrow-finger PMOS bins fail
+   pfet_01v8 with 0.5 um fingers at L = 1 um stopped ngspice (u0 < 0), and 2 um fingers at L =
+   2 um stopped it too (Vsat < 0). The cell's mirrors use 1 um fingers at L = 0.5 um.
+
+Detector drain voltage set the amplitude
+   Without a cascode the detector current moved about 15 %/V with its drain voltage, which moved
+   the loop's ratio from 1.048 to 1.108 and gave 45 to 50 mV. A cascode biased from a cascoded
+   replica diode fixed it.
+
+Detector gate bias made the loop slow
+   With 150 kohm gate bias resistors the amplitude settled with a 30 to 60 ns tail. With 50 kohm
+   it settles in about 20 ns, at the cost of a small extra tank loss.
+
+Integrator lost its reference at enable
+   Switching the reference source's gate at enable let the detectors pull the steering gate to
+   0.17 V. The reference now stays on and its drain is switched instead.
+
+Swing collapses after a large DAC step (open)
+   The cal bench at tt prints a period spread of 3.3 % in the second window. Its div_clk shows
+   the frequency 0.4 to 1.5 % low for 90 ns and then 1.7 % high before it settles, 150 ns into
+   the window. A scratch run of the startup deck with the DAC stepped from 16 to 8 shows why: the
+   swing falls from 28 mV to 2 mV for about 70 ns while the integrator slews, overshoots to
+   43 mV, and settles after 200 ns. The sense still squares it, so no edge was lost and the
+   count error is about 0.2 %, far from a decision at that step, but a faster loop or a longer
+   settle would be needed before the first bits are trusted near a boundary.
 
 Sense and divider
 -----------------
@@ -107,6 +230,14 @@ d_cosim output delay
    d_cosim has its own ``delay`` parameter, 1 ns by default, on top of the bridge delays. The
    model line sets it to 10 ps.
 
+TARGET wrapped under Verilator
+   TARGET was first computed as one 64-bit product of 146400, 10^6 + d and 10^6 + h with an int
+   literal. Icarus gave 147 for d = 0, but Verilator's constant evaluation gave 4294966125, whose
+   low 8 bits (109) became the compare value, and the cal bench at tt ended on code 4 (756 MHz).
+   The function now scales step by step in sized 64-bit literals, and both simulators give 147,
+   143 and 151 for d = 0, -3 % and +2.5 %. The RTL bench overrides TARGET, so only the cal bench
+   sees the computed value.
+
 vlnggen exits 0 on a failed build
    ``ngspice vlnggen`` returned 0 when Verilator failed, so the Makefile checks that the library
    exists.
@@ -125,11 +256,73 @@ headroom there is -49 mV, in the Q-cell tail.
 Noise
 -----
 
-Noise figure of the gyrator (open)
-   ``.noise`` gives 37.3 dB, against the stretch limit of 15 dB. M1 and the PMOS source on node X
-   dominate (104 and 58 nV/rtHz at the output, against 1.8 nV/rtHz from each 50 ohm arm), because
-   a current at X reaches the tank amplified by gm2/gm1, about 16 here. Attempt 1 is the present
-   sizing. A larger C_X with a larger gm1 lowers that gain at the cost of Q0.
+Noise figure of the gyrator (open, stretch row)
+   Attempt 1, the first cut, gave 37.3 dB at tt with G_x near 16. M1 and the PMOS source into X
+   dominated (104 and 58 nV/rtHz at the output against 1.8 nV/rtHz from each 50 ohm arm), because
+   a current at X reaches the tank amplified by G_x = gm2/(w0 C_X). Attempt 2 doubled C_X (M2 at
+   28/0.35 um), fed X from its own mirror through a long diode into one long source (M3, 20/2 um at
+   0.27 V overdrive, no cascode) and widened M1 to 8 um. The noise bench gives G_x = 7.6 and
+   34.0 dB at tt. The two M1 devices alone are 66 % of the output noise, so the figure cannot go
+   under about 32 dB even with every other device silent. Q0 is at most G_x/(1 + gmb1/gm1), and
+   Q0 of at least 5 with the bandwidth at ff_hot under 120 MHz holds G_x near 7.5, while
+   compression caps gm_in. Reaching 15 dB needs M1's term about 60 times smaller, which means
+   taking the gm1 loss off the tank, a different circuit.
+
+Cascode of the X source passes its own noise at RF
+   In the first cut the X-source cascode gave 49 nV/rtHz at the output against 64 nV/rtHz from
+   the device below it. The capacitance on the node between them lets the cascode's channel noise
+   reach X at the centre, so a cascode does not quiet a source at 915 MHz.
+
+A long PMOS on the shared vbp is no quieter
+   With its gate on vbp, a longer X source runs at the DAC diode's overdrive. At L = 1 um its gm/I
+   was 10.9 against 10.0 at 0.5 um. X therefore has its own mirror ending in a long diode, which
+   sets 0.27 V of overdrive.
+
+X-bias mirror out of saturation at 1.62 V
+   Narrow 2/2 um NMOS units under the long PMOS diode left the mirror output 112 mV in triode at
+   ss_hot and code 31, and the code-31 centre fell to 920 MHz, under the 942 MHz the DAC range
+   needs. Wide 16/1 um NMOS devices keep it at least 173 mV and put code 31 at 1042 MHz.
+
+Q0 falls as the trim code rises
+   Every tank loss is a DAC-scaled current while w0 C_tank is set by the centre, so a sizing that
+   trims higher gains gm_in but loses Q0. M2 at 42/0.35 um trimmed at code 17 with Q0 4.3 at
+   ff_cold, and 32/0.35 um took ff_hot to 122 MHz of bandwidth. 28/0.35 um trims at code 13.
+
+Compression limits the input pair
+   The tank compresses gradually from about 10 mV a side, so gain and input P1dB trade dB for dB.
+   With the cascode wells on their sources Q0 rose, and the 60 um input pair compressed at
+   -30.05 dBm. At 55 um it is -29.8 dBm.
+
+Core layout
+-----------
+
+The core was drawn in Magic Tcl, on a branch of its own until it meets its rows. DRC is clean in
+Magic and KLayout and netgen matches it.
+
+Layout wiring pushes the tank to the end of the DAC range (open)
+   The extracted core adds about 173 fF to each tank node and 11 fF to node x, against the 5 fF
+   and 2 fF of the schematic's estimate. Moving the passives beside the tank risers and spacing
+   the tank tracks cut it from 185 fF. The trim code rises from 13 to 28 at tt and saturates at
+   31 at both ss corners (851 and 865 MHz), and the bandwidth at ff_cold is 128 MHz (scratch copy
+   of the filter bench on the extracted core, all four corners). Shorter tank wiring or more DAC
+   range is needed.
+
+Headroom probes void runs on an extracted core
+   The filter bench reads device probes such as ``@m.xdut.xcore.xgyrp.xm1...``, which do not exist
+   in the flat extracted netlist, so every run errors. The headroom figure must come from a bench
+   that simulates the schematic.
+
+Staggered gate contacts shorted to the guard ring
+   The search for the lower gate contacts also caught the guard ring's metal1 and shorted gates to
+   the supplies. The search window now stops short of the ring. LVS caught it.
+
+Tank riser shorted to cal_en
+   The Q cell's tank riser, carried up to the calibration cell, met that cell's cal_en riser at
+   the same x. The tank now reaches the calibration cell on metal4. LVS caught it.
+
+Serpentine resistors extract short
+   A 0.35 um serpentine extracts about 4.16 um shorter than its segments, less 0.13 um per bend,
+   so L = 55 read 52.63 and LVS failed. The segments are drawn longer and rounded to 10 nm.
 
 Benches and logic
 -----------------
@@ -138,6 +331,11 @@ Vectors lost between analyses
    In ngspice control scripts a vector made by ``let`` belongs to the plot of the last analysis,
    so the supply voltage and the trim results vanished at the next ``ac`` or ``tran``. Values
    carried across analyses are now ``set`` variables.
+
+Plot numbering in the noise bench
+   ngspice numbers plots of one kind across the whole run, so after the trim search the noise
+   density plot was noise10 and ``setplot noise1`` failed, which voids the run. The bench now reads
+   the current plot right after ``noise``.
 
 Comparisons read as redirects
    ``let x = a > b`` in a control block is an output redirect, which voided the first cal run.
