@@ -99,13 +99,13 @@ C {lab_pin.sym} 0 570 0 0 {name=l36 lab=calb}
 C {lab_pin.sym} 0 630 0 0 {name=l37 lab=gmn}
 C {lab_pin.sym} -20 600 0 0 {name=l38 lab=vss}
 T {RMN: same as RMP} -40 645 0 0 0.2 0.2 {}
-T {amplitude detector} -300 900 0 0 0.3 0.3 {}
+T {amplitude detector on the preamp outputs} -300 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 980 0 0 {name=CDP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 950 0 0 {name=l39 lab=tankp}
+C {lab_pin.sym} 0 950 0 0 {name=l39 lab=oap}
 C {lab_pin.sym} 0 1010 0 0 {name=l40 lab=gdp}
-T {CDP: about 140 fF, the gate sees 85 % of the tank} -40 1025 0 0 0.2 0.2 {}
+T {CDP: about 140 fF, the gate sees 85 % of the preamp output} -40 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 980 0 0 {name=CDN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 950 0 0 {name=l41 lab=tankn}
+C {lab_pin.sym} 420 950 0 0 {name=l41 lab=oan}
 C {lab_pin.sym} 420 1010 0 0 {name=l42 lab=gdn}
 T {CDN: same as CDP} 380 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 980 0 0 {name=RDP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
@@ -213,7 +213,7 @@ C {lab_pin.sym} 860 1830 0 1 {name=l88 lab=vbd}
 C {lab_pin.sym} 820 1800 0 0 {name=l89 lab=vpd}
 C {lab_pin.sym} 860 1800 0 1 {name=l90 lab=vdd}
 T {PR: 23 fingers, replica current} 800 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=48 L=0.5 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=54 L=0.5 nf=54 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1280 1770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1280 1830 0 1 {name=l92 lab=dpk}
 C {lab_pin.sym} 1240 1800 0 0 {name=l93 lab=vpd}
 C {lab_pin.sym} 1280 1800 0 1 {name=l94 lab=vdd}
-T {PK: 48 fingers, 48/46 of the two detectors at zero swing} 1220 1845 0 0 0.2 0.2 {}
+T {PK: 54 fingers, 54/46 of the two detectors at rest, which sets about 27 mV a side at tt} 1220 1845 0 0 0.2 0.2 {}
 T {integrator and mode switches} -300 2100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2180 0 0 {name=SKA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -333,3 +333,71 @@ C {lab_pin.sym} 1280 3190 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1240 3160 0 0 {name=l142 lab=calb}
 C {lab_pin.sym} 1280 3160 0 1 {name=l143 lab=vss}
 T {ML: minimum} 1220 3205 0 0 0.2 0.2 {}
+T {detector preamp} -300 3460 0 0 0.3 0.3 {}
+T {The detectors see the tank through a preamp of about 2, so their offset counts four times less against the swing.} -300 3420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3540 0 0 {name=CAP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3510 0 0 {name=l201 lab=tankp}
+C {lab_pin.sym} 0 3570 0 0 {name=l202 lab=gap}
+T {CAP: about 140 fF, the pair gate sees 93 % of the tank} -40 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3540 0 0 {name=CAN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3510 0 0 {name=l203 lab=tankn}
+C {lab_pin.sym} 420 3570 0 0 {name=l204 lab=gan}
+T {CAN: same as CAP} 380 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 3540 0 0 {name=RAP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3510 0 0 {name=l205 lab=vbcg}
+C {lab_pin.sym} 840 3570 0 0 {name=l206 lab=gap}
+C {lab_pin.sym} 820 3540 0 0 {name=l207 lab=vss}
+T {RAP: 50 kohm to vbcg, so the tail sits near the tank level} 800 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3540 0 0 {name=RAN W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3510 0 0 {name=l208 lab=vbcg}
+C {lab_pin.sym} 1260 3570 0 0 {name=l209 lab=gan}
+C {lab_pin.sym} 1240 3540 0 0 {name=l210 lab=vss}
+T {RAN: same as RAP} 1220 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3540 0 0 {name=AP W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 3510 0 1 {name=l211 lab=oan}
+C {lab_pin.sym} 1700 3570 0 1 {name=l212 lab=sa}
+C {lab_pin.sym} 1660 3540 0 0 {name=l213 lab=gap}
+C {lab_pin.sym} 1700 3540 0 1 {name=l214 lab=vss}
+T {AP: 9/0.15, moderate inversion at 30 uA for gm with little gate load} 1640 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3760 0 0 {name=AN W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3730 0 1 {name=l215 lab=oap}
+C {lab_pin.sym} 20 3790 0 1 {name=l216 lab=sa}
+C {lab_pin.sym} -20 3760 0 0 {name=l217 lab=gan}
+C {lab_pin.sym} 20 3760 0 1 {name=l218 lab=vss}
+T {AN: same as AP} -40 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3760 0 0 {name=AT W=60 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 440 3730 0 1 {name=l219 lab=sa}
+C {lab_pin.sym} 440 3790 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 400 3760 0 0 {name=l221 lab=vbn}
+C {lab_pin.sym} 440 3760 0 1 {name=l222 lab=vss}
+T {AT: 60/2, 60 uA from the reference, PTAT like the detector threshold} 380 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 3760 0 0 {name=RLP W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3730 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 840 3790 0 0 {name=l224 lab=oap}
+C {lab_pin.sym} 820 3760 0 0 {name=l225 lab=vss}
+T {RLP: 6 kohm, keeps the output pole near 1 GHz} 800 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3760 0 0 {name=RLN W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3730 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 1260 3790 0 0 {name=l227 lab=oan}
+C {lab_pin.sym} 1240 3760 0 0 {name=l228 lab=vss}
+T {RLN: same as RLP} 1220 3805 0 0 0.2 0.2 {}
+T {loop zero} -300 3980 0 0 0.3 0.3 {}
+T {RZ and CI put a zero in the amplitude loop, and CI holds vd when src jumps at a DAC step.} -300 3940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 4060 0 0 {name=RZ W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4030 0 0 {name=l229 lab=vd}
+C {lab_pin.sym} 0 4090 0 0 {name=l230 lab=vz}
+C {lab_pin.sym} -20 4060 0 0 {name=l231 lab=vss}
+T {RZ: 110 kohm, damps the loop near 15 MHz} -40 4105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4060 0 0 {name=CI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 4030 0 0 {name=l232 lab=vz}
+C {lab_pin.sym} 420 4090 0 0 {name=l233 lab=vss}
+T {CI: about 220 fF, ten times the steering gate load} 380 4105 0 0 0.2 0.2 {}
