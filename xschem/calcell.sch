@@ -213,7 +213,7 @@ C {lab_pin.sym} 860 1830 0 1 {name=l88 lab=vbd}
 C {lab_pin.sym} 820 1800 0 0 {name=l89 lab=vpd}
 C {lab_pin.sym} 860 1800 0 1 {name=l90 lab=vdd}
 T {PR: 23 fingers, replica current} 800 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=54 L=0.5 nf=54 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=60 L=0.5 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1280 1770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1280 1830 0 1 {name=l92 lab=dpk}
 C {lab_pin.sym} 1240 1800 0 0 {name=l93 lab=vpd}
 C {lab_pin.sym} 1280 1800 0 1 {name=l94 lab=vdd}
-T {PK: 54 fingers, 54/46 of the two detectors at rest, which sets about 27 mV a side at tt} 1220 1845 0 0 0.2 0.2 {}
+T {PK: 60 fingers, 60/46 of the two detectors at rest, which sets about 30 mV a side at tt} 1220 1845 0 0 0.2 0.2 {}
 T {integrator and mode switches} -300 2100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2180 0 0 {name=SKA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -268,10 +268,10 @@ C {lab_pin.sym} 1700 2210 0 1 {name=l112 lab=vdf}
 C {lab_pin.sym} 1660 2180 0 0 {name=l113 lab=calb}
 C {lab_pin.sym} 1700 2180 0 1 {name=l114 lab=vss}
 T {SF: minimum} 1640 2225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l115 lab=calbb}
 C {lab_pin.sym} 0 2430 0 0 {name=l116 lab=vd}
-T {CK: about 12 fF, lifts vd by about 0.3 V at enable} -40 2445 0 0 0.2 0.2 {}
+T {CK: about 55 fF, lifts vd by about 0.3 V at enable against CI} -40 2445 0 0 0.2 0.2 {}
 T {filter-mode gate level for MV and MW} -300 2700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2780 0 0 {name=NF W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -371,15 +371,11 @@ C {lab_pin.sym} 20 3790 0 1 {name=l216 lab=sa}
 C {lab_pin.sym} -20 3760 0 0 {name=l217 lab=gan}
 C {lab_pin.sym} 20 3760 0 1 {name=l218 lab=vss}
 T {AN: same as AP} -40 3805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 3760 0 0 {name=AT W=60 L=2 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 440 3730 0 1 {name=l219 lab=sa}
-C {lab_pin.sym} 440 3790 0 1 {name=l220 lab=vss}
-C {lab_pin.sym} 400 3760 0 0 {name=l221 lab=vbn}
-C {lab_pin.sym} 440 3760 0 1 {name=l222 lab=vss}
-T {AT: 60/2, 60 uA from the reference, PTAT like the detector threshold} 380 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 3760 0 0 {name=RT W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3730 0 0 {name=l300 lab=sa}
+C {lab_pin.sym} 420 3790 0 0 {name=l301 lab=vss}
+C {lab_pin.sym} 400 3760 0 0 {name=l302 lab=vss}
+T {RT: same as RLP, so the preamp gain does not follow the resistor corner} 380 3805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 3760 0 0 {name=RLP W=1 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3730 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 840 3790 0 0 {name=l224 lab=oap}
