@@ -213,7 +213,7 @@ C {lab_pin.sym} 860 1830 0 1 {name=l88 lab=vbd}
 C {lab_pin.sym} 820 1800 0 0 {name=l89 lab=vpd}
 C {lab_pin.sym} 860 1800 0 1 {name=l90 lab=vdd}
 T {PR: 23 fingers, replica current} 800 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=60 L=0.5 nf=60 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=63 L=0.5 nf=63 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1280 1770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1280 1830 0 1 {name=l92 lab=dpk}
 C {lab_pin.sym} 1240 1800 0 0 {name=l93 lab=vpd}
 C {lab_pin.sym} 1280 1800 0 1 {name=l94 lab=vdd}
-T {PK: 60 fingers, 60/46 of the two detectors at rest, which sets about 30 mV a side at tt} 1220 1845 0 0 0.2 0.2 {}
+T {PK: 63 fingers, 63/46 of the two detectors at rest, which sets about 30 mV a side at tt} 1220 1845 0 0 0.2 0.2 {}
 T {integrator and mode switches} -300 2100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2180 0 0 {name=SKA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
