@@ -357,7 +357,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1680 3540 0 0 {name=AP W=9 L=0.15 nf=2 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1700 3510 0 1 {name=l211 lab=oan}
+C {lab_pin.sym} 1700 3510 0 1 {name=l211 lab=can}
 C {lab_pin.sym} 1700 3570 0 1 {name=l212 lab=sa}
 C {lab_pin.sym} 1660 3540 0 0 {name=l213 lab=gap}
 C {lab_pin.sym} 1700 3540 0 1 {name=l214 lab=vss}
@@ -366,7 +366,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 3760 0 0 {name=AN W=9 L=0.15 nf=2 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 3730 0 1 {name=l215 lab=oap}
+C {lab_pin.sym} 20 3730 0 1 {name=l215 lab=cap}
 C {lab_pin.sym} 20 3790 0 1 {name=l216 lab=sa}
 C {lab_pin.sym} -20 3760 0 0 {name=l217 lab=gan}
 C {lab_pin.sym} 20 3760 0 1 {name=l218 lab=vss}
@@ -397,3 +397,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4060 0 0 {name=CI model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 420 4030 0 0 {name=l232 lab=vz}
 C {lab_pin.sym} 420 4090 0 0 {name=l233 lab=vss}
 T {CI: about 220 fF, ten times the steering gate load} 380 4105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 4300 0 0 {name=ACP W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 4270 0 1 {name=l310 lab=oan}
+C {lab_pin.sym} 1700 4330 0 1 {name=l311 lab=can}
+T {ACP: same as AP, gate on vdd, so the pair Cgd sees no Miller gain and the tank no loss} 1640 4345 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1660 4300 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 1700 4300 0 1 {name=l313 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 4300 0 0 {name=ACN W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 4270 0 1 {name=l314 lab=oap}
+C {lab_pin.sym} 1280 4330 0 1 {name=l315 lab=cap}
+T {ACN: same as ACP} 1220 4345 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 4300 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 1280 4300 0 1 {name=l317 lab=vss}
