@@ -334,7 +334,7 @@ C {lab_pin.sym} 1240 3160 0 0 {name=l142 lab=calb}
 C {lab_pin.sym} 1280 3160 0 1 {name=l143 lab=vss}
 T {ML: minimum} 1220 3205 0 0 0.2 0.2 {}
 T {detector preamp} -300 3460 0 0 0.3 0.3 {}
-T {The detectors see the tank through a preamp of about 2, so their offset counts four times less against the swing.} -300 3420 0 0 0.25 0.25 {}
+T {The detectors see the tank through a preamp, so their offset counts less against the swing by the square of its gain. It stays on in filter mode, so the tank sees the same load in both modes.} -300 3420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3540 0 0 {name=CAP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3510 0 0 {name=l201 lab=tankp}
 C {lab_pin.sym} 0 3570 0 0 {name=l202 lab=gap}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 1700 3510 0 1 {name=l211 lab=can}
 C {lab_pin.sym} 1700 3570 0 1 {name=l212 lab=sa}
 C {lab_pin.sym} 1660 3540 0 0 {name=l213 lab=gap}
 C {lab_pin.sym} 1700 3540 0 1 {name=l214 lab=vss}
-T {AP: 9/0.15, moderate inversion at 30 uA for gm with little gate load} 1640 3585 0 0 0.2 0.2 {}
+T {AP: 9/0.15, moderate inversion at about 37 uA (tt) for gm with little gate load} 1640 3585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3760 0 0 {name=AN W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -380,7 +380,7 @@ C {sky130_fd_pr/res_high_po.sym} 840 3760 0 0 {name=RLP W=1 L=16 model=res_high_
 C {lab_pin.sym} 840 3730 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 840 3790 0 0 {name=l224 lab=oap}
 C {lab_pin.sym} 820 3760 0 0 {name=l225 lab=vss}
-T {RLP: 6 kohm, keeps the output pole near 1 GHz} 800 3805 0 0 0.2 0.2 {}
+T {RLP: 6 kohm, output pole near 1 GHz} 800 3805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 3760 0 0 {name=RLN W=1 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3730 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 1260 3790 0 0 {name=l227 lab=oan}
@@ -392,11 +392,11 @@ C {sky130_fd_pr/res_high_po.sym} 0 4060 0 0 {name=RZ W=0.35 L=120 model=res_high
 C {lab_pin.sym} 0 4030 0 0 {name=l229 lab=vd}
 C {lab_pin.sym} 0 4090 0 0 {name=l230 lab=vz}
 C {lab_pin.sym} -20 4060 0 0 {name=l231 lab=vss}
-T {RZ: 110 kohm, damps the loop near 15 MHz} -40 4105 0 0 0.2 0.2 {}
+T {RZ: about 110 kohm, damps the amplitude loop} -40 4105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4060 0 0 {name=CI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 4030 0 0 {name=l232 lab=vz}
 C {lab_pin.sym} 420 4090 0 0 {name=l233 lab=vss}
-T {CI: about 220 fF, ten times the steering gate load} 380 4105 0 0 0.2 0.2 {}
+T {CI: about 220 fF, well above the steering gate load} 380 4105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 4300 0 0 {name=ACP W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
