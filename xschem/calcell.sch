@@ -12,6 +12,10 @@ C {ipin.sym} 180 -300 0 0 {name=p5 lab=vbn}
 C {ipin.sym} 300 -300 0 0 {name=p6 lab=vbcg}
 C {iopin.sym} 420 -300 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
+T {calcell: calibration oscillator with amplitude control} -300 -560 0 0 0.4 0.4 {}
+T {MV and MW take the tail in filter mode, so the tank current is the same in both modes and MX and MY are off.} -300 -420 0 0 0.25 0.25 {}
+T {KMP and KMN are inverted in filter mode only. They stand in for the gate capacitance that MX and MY add when on, so the tank frequency does not move between modes.} -300 -460 0 0 0.25 0.25 {}
+T {vd integrates the detector current against PK. CK lifts vd at enable so the pair starts at once, and SF parks it 0.25 V under the tank in filter mode.} -300 -500 0 0 0.25 0.25 {}
 T {tail and negative-resistance pair} -300 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT W=64 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,7 +34,7 @@ C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=src}
 C {lab_pin.sym} 440 30 0 1 {name=l6 lab=tankp}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=tankn}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=src}
-T {MX: 56/0.17, sized for r of 1.25 at ff_hot code 0; 0.17 um halves the gds of 0.15 um} 380 45 0 0 0.2 0.2 {}
+T {MX: 56/0.17, keeps r above 1.25 at ff_hot code 0; 0.17 um halves the gds of 0.15 um} 380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MY W=56 L=0.17 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,13 +99,13 @@ C {lab_pin.sym} 0 570 0 0 {name=l36 lab=calb}
 C {lab_pin.sym} 0 630 0 0 {name=l37 lab=gmn}
 C {lab_pin.sym} -20 600 0 0 {name=l38 lab=vss}
 T {RMN: same as RMP} -40 645 0 0 0.2 0.2 {}
-T {amplitude detector} -300 900 0 0 0.3 0.3 {}
+T {amplitude detector on the preamp outputs} -300 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 980 0 0 {name=CDP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 950 0 0 {name=l39 lab=tankp}
+C {lab_pin.sym} 0 950 0 0 {name=l39 lab=oap}
 C {lab_pin.sym} 0 1010 0 0 {name=l40 lab=gdp}
-T {CDP: about 140 fF, the gate sees 85 % of the tank} -40 1025 0 0 0.2 0.2 {}
+T {CDP: about 140 fF, the gate sees 85 % of the preamp output} -40 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 980 0 0 {name=CDN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 950 0 0 {name=l41 lab=tankn}
+C {lab_pin.sym} 420 950 0 0 {name=l41 lab=oan}
 C {lab_pin.sym} 420 1010 0 0 {name=l42 lab=gdn}
 T {CDN: same as CDP} 380 1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 980 0 0 {name=RDP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
@@ -209,7 +213,7 @@ C {lab_pin.sym} 860 1830 0 1 {name=l88 lab=vbd}
 C {lab_pin.sym} 820 1800 0 0 {name=l89 lab=vpd}
 C {lab_pin.sym} 860 1800 0 1 {name=l90 lab=vdd}
 T {PR: 23 fingers, replica current} 800 1845 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=48 L=0.5 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1800 0 0 {name=PK W=63 L=0.5 nf=63 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +221,7 @@ C {lab_pin.sym} 1280 1770 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1280 1830 0 1 {name=l92 lab=dpk}
 C {lab_pin.sym} 1240 1800 0 0 {name=l93 lab=vpd}
 C {lab_pin.sym} 1280 1800 0 1 {name=l94 lab=vdd}
-T {PK: 48 fingers, 48/46 of the two detectors at zero swing} 1220 1845 0 0 0.2 0.2 {}
+T {PK: 63 fingers, 63/46 of the two detectors at rest, which sets about 30 mV a side at tt} 1220 1845 0 0 0.2 0.2 {}
 T {integrator and mode switches} -300 2100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2180 0 0 {name=SKA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -264,10 +268,10 @@ C {lab_pin.sym} 1700 2210 0 1 {name=l112 lab=vdf}
 C {lab_pin.sym} 1660 2180 0 0 {name=l113 lab=calb}
 C {lab_pin.sym} 1700 2180 0 1 {name=l114 lab=vss}
 T {SF: minimum} 1640 2225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l115 lab=calbb}
 C {lab_pin.sym} 0 2430 0 0 {name=l116 lab=vd}
-T {CK: about 12 fF, lifts vd by about 0.3 V at enable} -40 2445 0 0 0.2 0.2 {}
+T {CK: about 55 fF, lifts vd by about 0.3 V at enable against CI} -40 2445 0 0 0.2 0.2 {}
 T {filter-mode gate level for MV and MW} -300 2700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2780 0 0 {name=NF W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -329,3 +333,85 @@ C {lab_pin.sym} 1280 3190 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1240 3160 0 0 {name=l142 lab=calb}
 C {lab_pin.sym} 1280 3160 0 1 {name=l143 lab=vss}
 T {ML: minimum} 1220 3205 0 0 0.2 0.2 {}
+T {detector preamp} -300 3460 0 0 0.3 0.3 {}
+T {The detectors see the tank through a preamp, so their offset counts less against the swing by the square of its gain. It stays on in filter mode, so the tank sees the same load in both modes.} -300 3420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3540 0 0 {name=CAP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3510 0 0 {name=l201 lab=tankp}
+C {lab_pin.sym} 0 3570 0 0 {name=l202 lab=gap}
+T {CAP: about 140 fF, the pair gate sees 93 % of the tank} -40 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3540 0 0 {name=CAN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3510 0 0 {name=l203 lab=tankn}
+C {lab_pin.sym} 420 3570 0 0 {name=l204 lab=gan}
+T {CAN: same as CAP} 380 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 3540 0 0 {name=RAP W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3510 0 0 {name=l205 lab=vbcg}
+C {lab_pin.sym} 840 3570 0 0 {name=l206 lab=gap}
+C {lab_pin.sym} 820 3540 0 0 {name=l207 lab=vss}
+T {RAP: 50 kohm to vbcg, so the tail sits near the tank level} 800 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3540 0 0 {name=RAN W=0.35 L=55 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3510 0 0 {name=l208 lab=vbcg}
+C {lab_pin.sym} 1260 3570 0 0 {name=l209 lab=gan}
+C {lab_pin.sym} 1240 3540 0 0 {name=l210 lab=vss}
+T {RAN: same as RAP} 1220 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3540 0 0 {name=AP W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 3510 0 1 {name=l211 lab=can}
+C {lab_pin.sym} 1700 3570 0 1 {name=l212 lab=sa}
+C {lab_pin.sym} 1660 3540 0 0 {name=l213 lab=gap}
+C {lab_pin.sym} 1700 3540 0 1 {name=l214 lab=vss}
+T {AP: 9/0.15, moderate inversion at about 37 uA (tt) for gm with little gate load} 1640 3585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3760 0 0 {name=AN W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 3730 0 1 {name=l215 lab=cap}
+C {lab_pin.sym} 20 3790 0 1 {name=l216 lab=sa}
+C {lab_pin.sym} -20 3760 0 0 {name=l217 lab=gan}
+C {lab_pin.sym} 20 3760 0 1 {name=l218 lab=vss}
+T {AN: same as AP} -40 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 3760 0 0 {name=RT W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3730 0 0 {name=l300 lab=sa}
+C {lab_pin.sym} 420 3790 0 0 {name=l301 lab=vss}
+C {lab_pin.sym} 400 3760 0 0 {name=l302 lab=vss}
+T {RT: same as RLP, so the preamp gain does not follow the resistor corner} 380 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 3760 0 0 {name=RLP W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3730 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 840 3790 0 0 {name=l224 lab=oap}
+C {lab_pin.sym} 820 3760 0 0 {name=l225 lab=vss}
+T {RLP: 6 kohm, output pole near 1 GHz} 800 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3760 0 0 {name=RLN W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3730 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 1260 3790 0 0 {name=l227 lab=oan}
+C {lab_pin.sym} 1240 3760 0 0 {name=l228 lab=vss}
+T {RLN: same as RLP} 1220 3805 0 0 0.2 0.2 {}
+T {loop zero} -300 3980 0 0 0.3 0.3 {}
+T {RZ and CI put a zero in the amplitude loop, and CI holds vd when src jumps at a DAC step.} -300 3940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 4060 0 0 {name=RZ W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 4030 0 0 {name=l229 lab=vd}
+C {lab_pin.sym} 0 4090 0 0 {name=l230 lab=vz}
+C {lab_pin.sym} -20 4060 0 0 {name=l231 lab=vss}
+T {RZ: about 110 kohm, damps the amplitude loop} -40 4105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4060 0 0 {name=CI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 4030 0 0 {name=l232 lab=vz}
+C {lab_pin.sym} 420 4090 0 0 {name=l233 lab=vss}
+T {CI: about 220 fF, well above the steering gate load} 380 4105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 4300 0 0 {name=ACP W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 4270 0 1 {name=l310 lab=oan}
+C {lab_pin.sym} 1700 4330 0 1 {name=l311 lab=can}
+T {ACP: same as AP, gate on vdd, so the pair Cgd sees no Miller gain and the tank no loss} 1640 4345 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1660 4300 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 1700 4300 0 1 {name=l313 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 4300 0 0 {name=ACN W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1280 4270 0 1 {name=l314 lab=oap}
+C {lab_pin.sym} 1280 4330 0 1 {name=l315 lab=cap}
+T {ACN: same as ACP} 1220 4345 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1240 4300 0 0 {name=l316 lab=vdd}
+C {lab_pin.sym} 1280 4300 0 1 {name=l317 lab=vss}
