@@ -116,6 +116,7 @@ alter vq0 dc = 0
 * devices on in both modes
 set common_n = ( xcore.xgyrp.xm1 xcore.xgyrp.xm2 xcore.xgyrp.xm10 xcore.xgyrn.xm1 xcore.xgyrn.xm2 )
 set common_n = ( $common_n xcore.xgyrn.xm10 xcore.xdac.xm1_0_ )
+set common_n = ( $common_n xcore.xcalcell.xap xcore.xcalcell.xan xcore.xcalcell.xacp xcore.xcalcell.xacn )
 set common_p = ( xcore.xgyrp.xm3 xcore.xgyrp.xm4 xcore.xgyrp.xm5 xcore.xgyrp.xm6 )
 set common_p = ( $common_p xcore.xgyrn.xm3 xcore.xgyrn.xm4 xcore.xgyrn.xm5 xcore.xgyrn.xm6 )
 set common_p = ( $common_p xcore.xgyrp.xm7 xcore.xgyrp.xm8 xcore.xgyrn.xm7 xcore.xgyrn.xm8 )
@@ -158,8 +159,8 @@ foreach mode 0 1
     alter vcal dc = $supply
     alter vmute dc = $supply
     alter @ikick[pulse] = [ 0 200u 1n 20p 20p 100p 1 ]
-    tran 10p 50n
-    set window = ( 35n )
+    tran 10p 200n
+    set window = ( 150n )
     let early = time lt $window[1]
     let ring = v(outp) - v(outn)
     let swing_mv = (vecmax(ring - 10 * early) - vecmin(ring + 10 * early)) / 4 * 1e3

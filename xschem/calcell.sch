@@ -397,16 +397,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 4060 0 0 {name=CI model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 420 4030 0 0 {name=l232 lab=vz}
 C {lab_pin.sym} 420 4090 0 0 {name=l233 lab=vss}
 T {CI: about 220 fF, well above the steering gate load} 380 4105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 4300 0 0 {name=ACP W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1680 4300 0 0 {name=ACP W=18 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1700 4270 0 1 {name=l310 lab=oan}
 C {lab_pin.sym} 1700 4330 0 1 {name=l311 lab=can}
-T {ACP: same as AP, gate on vdd, so the pair Cgd sees no Miller gain and the tank no loss} 1640 4345 0 0 0.2 0.2 {}
+T {ACP: gate on vdd, so the pair Cgd sees no Miller gain and the tank no loss; twice AP, so its low Vgs leaves AP 150 mV at ss_hot} 1640 4345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1660 4300 0 0 {name=l312 lab=vdd}
 C {lab_pin.sym} 1700 4300 0 1 {name=l313 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 4300 0 0 {name=ACN W=9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 4300 0 0 {name=ACN W=18 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
