@@ -48,10 +48,11 @@ Reference pin left floating
 Headroom
 --------
 
-The filter bench takes the least Vds - Vdsat over every saturated device of the signal path from
-two transients at Q code 4, one in filter mode and one with the calibration cell on and the input
-muted. Attempt 1 was the first cut above. Attempt 2 is the rework below, run with ``signoff sim
-signoff/betal.toml filter`` at the five corners.
+The headroom bench takes the least Vds - Vdsat over every saturated device of the signal path
+from two transients at Q code 4, one in filter mode and one with the calibration cell on and the
+input muted, the second read once the amplitude loop has settled. It needs device probes, so it
+runs on the schematic. Attempt 1 was the first cut above, attempt 2 the rework below, and attempt
+3 the tank level from an M2 replica, the last entry here.
 
 Q-cell gates on the tank
    A PMOS cross-coupled pair with its gates on the 0.4 V tank leaves its tail nothing at 1.62 V.
@@ -105,6 +106,24 @@ Sense preamp in triode at ff_hot
    182 mV at 20 mV and 156 mV at 40 mV of swing, and the sensitivity at ss_cold and 1.5 GHz moves
    from 10 to 12 mV, inside the 15 mV the plan gives it.
 
+Tank level from an M2 replica (headroom attempt 3)
+   With vbcg from a PTAT current in 28 kohm the tank ran from 0.26 V (ff_cold) to 0.48 V (ff_hot),
+   so the gyrator's M2 kept only 110 mV with the calibration oscillation on at ff_cold. vbcg is
+   now 4/3 of the Vgs of an M2 replica (a 1:3 divider of four equal res_high_po units) plus 1 uA
+   PTAT through the top unit. Since M1 drops about M2's Vgs, the tank sits at 0.35 to 0.48 V. A
+   first try at 1.5 times put the ss_cold tank at 0.43 V and left the calibration tail 132 mV.
+   The least headroom is 171 mV at ss_cold and 216 mV at tt (headroom bench, commit efb2760).
+
+Higher Q0 at ss_cold
+   With more Vds, M2's output conductance at ss_cold fell from 155 to 99 uS. Q0 rose from 7.9 to
+   8.9, r at Q code 7 from 0.70 to 0.78 and the step decay ratio from 0.26 to 0.34 (step bench,
+   ss_cold, 10 samples), still inside the 0.5 limit.
+
+Calibration preamp pair in triode at ss_hot
+   The calibration cell's preamp pair AP/AN kept 141 mV at ss_hot with the oscillation on, since
+   its gate swings with the tank under a cascode whose gate sits on vdd. The cascodes are now
+   twice AP's width, and AP keeps 166 mV (headroom bench, ss_hot, commit efb2760).
+
 Calibration oscillator
 ----------------------
 
@@ -146,13 +165,45 @@ Regulated swing (offset attempts 2 and 3)
    leaves about 1.4 % of spread from the gyrator alone. A smaller swing trades that against the
    sense's 12 mV sensitivity.
 
-Oscillation dies in a mismatch sample (open, attempt 1)
-   In sample 2 of the 8 at tt (``signoff run`` of 09:49 UTC, commit 0b58361) div_clk gives two
-   periods in the first window and stops by the fourth, so cal_fail rises and the search ends on
-   code 31 (1092 MHz, 19.4 % off). The loop compares two weak-inversion detectors with a replica
-   scaled by only 4.35 %, which is of the order of their mismatch, so the loop can hold the
-   swing at zero. A larger ratio with a lower detector gain, or larger detector devices, is the
-   next step.
+Oscillation died in a mismatch sample
+   In sample 2 of the 8 at tt (``signoff run`` of 09:49 UTC, commit 0b58361) div_clk gave two
+   periods in the first window and stopped by the fourth, so cal_fail rose and the search ended on
+   code 31 (19.4 % off). The amplitude signal at the detector gates is about A^2/4nVt, some 4 mV,
+   against about 2 mV of detector mismatch, and a scratch deck of the cell over ten seeds gave a
+   net integrator current from -54 to +731 nA at zero swing, so one seed held the swing at zero.
+   A differential NMOS preamp now drives the detectors through AC coupling, the replica ratio is
+   63/46, and the margin at zero swing is 540 to 1180 nA on every seed.
+
+Swing collapsed after a large DAC step
+   At the 16 to 8 step the tail's source fell 32 mV and the steering gate followed it through the
+   steering pair's gate capacitance, so the swing fell to about 1 mV for 40 to 70 ns and window 2
+   of the cal bench had a period spread of 3.35 % at tt. A 220 fF hold capacitor behind 110 kohm
+   on the steering gate now holds it through the step and damps the loop, which the preamp made
+   three times faster. The window 2 spread is 0.15 % at tt (cal bench, commit 61e4bb9), with
+   steady periods from the first one.
+
+Preamp Miller conductance loaded the tank
+   Without cascodes the preamp's gate-drain capacitance under its gain added loss to the tank, and
+   the bandwidth at tt rose from 72.6 to 77.4 MHz. NMOS cascodes with their gates on vdd bring it
+   back to 71 MHz.
+
+Kick capacitor diluted by the hold capacitor
+   The 12 fF kick capacitor no longer lifted the steering gate enough at enable against the hold
+   capacitor, and start-up took 116 ns at ff_hot in a scratch deck. At 5 x 5 um (about 55 fF) it
+   is at most 56 ns at every corner.
+
+Offset at zero swing moves with temperature (offset attempt 4)
+   Fits of offset = a - k A^2 to pairs of runs that differ only in the replica ratio give a of
+   +0.5 to +0.7 % at ss_hot and -0.2 to -0.3 % cold, with k from 0.0006 to 0.0029 %/mV^2. The hot
+   corners therefore want more swing than the cold ones. The resistor-tailed preamp and the
+   63/46 replica give that, and the offset now lies within 0.80 % of d at every corner (startup
+   bench, commit efb2760), -1.57 % at ss_cold code 0 to -0.20 % at ss_hot code 31.
+
+Swing outside 20 to 40 mV at two corners (open)
+   The same temperature slope takes the swing from 18.1 mV (ff_cold, code 0) to 45.1 mV (ff_hot,
+   code 31) (startup bench, commit efb2760). Both ends still count cleanly and the offset holds,
+   but the plan's 20 to 40 mV window is missed. A cross pair whose capacitance tracks the switched
+   compensation would remove the need to steer the swing with temperature.
 
 Short pair lost r to its own output conductance
    At L = 0.15 um the pair's gds was 49 uS at 20 uA (ff_hot), close to a fifth of its gm. L =
@@ -293,6 +344,34 @@ Compression limits the input pair
    The tank compresses gradually from about 10 mV a side, so gain and input P1dB trade dB for dB.
    With the cascode wells on their sources Q0 rose, and the 60 um input pair compressed at
    -30.05 dBm. At 55 um it is -29.8 dBm.
+
+Crossings
+---------
+
+The crossings were run once on the schematic, outside CI, with a scratch configuration that adds
+four corners to signoff/betal.toml: ss at -40 C and 1.62 V with passives low, ff at -40 C and
+1.98 V with passives high, and sf and fs at 27 C and 1.8 V (ff at 85 C and 1.62 V with passives
+high is the project corner ff_hot). Each ran the filter, headroom and startup benches, which
+cover every block of the signal path and the sense and divider chain (startup_ns is read on
+div_clk).
+
+On commit 3d58a6c the ss cold crossing with passives low kept only 74 mV of headroom (gyrator
+M2 with the oscillation on) and missed the offset row at 1.03 %, and ff_hot missed it at 1.24 %.
+Both were mended by the tank level from an M2 replica and the preamp in the calibration cell,
+and every crossing then met every row (commit efb2760, 16:45 to 17:05 UTC):
+
+============== ======= ======== ========== ========== ========== ========= ============
+crossing       trim    gain dB  BW MHz     S11 dB     headroom   start-up  offset error
+============== ======= ======== ========== ========== ========== ========= ============
+ff_hot         16      11.3     92.0       -22.3      152 mV     56 ns     0.42 %
+ss_cold, low   16      16.5     53.5       -21.4      181 mV     31 ns     0.82 %
+ff_cold, high  13      13.1     73.2       -24.6      235 mV     33 ns     0.16 %
+sf             14      13.9     69.2       -34.5      194 mV     34 ns     0.33 %
+fs             14      13.5     72.3       -34.6      231 mV     34 ns     0.24 %
+============== ======= ======== ========== ========== ========== ========= ============
+
+The swing at ff -40 C with passives high is 16.6 mV at code 0, under the 20 mV of the plan (see
+the open entry on the swing above).
 
 Core layout
 -----------

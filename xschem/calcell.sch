@@ -371,17 +371,17 @@ C {lab_pin.sym} 20 3790 0 1 {name=l216 lab=sa}
 C {lab_pin.sym} -20 3760 0 0 {name=l217 lab=gan}
 C {lab_pin.sym} 20 3760 0 1 {name=l218 lab=vss}
 T {AN: same as AP} -40 3805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 3760 0 0 {name=RT W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 3760 0 0 {name=RT W=1.41 L=22.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 3730 0 0 {name=l300 lab=sa}
 C {lab_pin.sym} 420 3790 0 0 {name=l301 lab=vss}
 C {lab_pin.sym} 400 3760 0 0 {name=l302 lab=vss}
 T {RT: same as RLP, so the preamp gain does not follow the resistor corner} 380 3805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 3760 0 0 {name=RLP W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 3760 0 0 {name=RLP W=1.41 L=22.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 3730 0 0 {name=l223 lab=vdd}
 C {lab_pin.sym} 840 3790 0 0 {name=l224 lab=oap}
 C {lab_pin.sym} 820 3760 0 0 {name=l225 lab=vss}
-T {RLP: 6 kohm, output pole near 1 GHz} 800 3805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 3760 0 0 {name=RLN W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+T {RLP: 6 kohm, output pole near 1 GHz; 1.41 um is a width the kit draws} 800 3805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3760 0 0 {name=RLN W=1.41 L=22.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3730 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 1260 3790 0 0 {name=l227 lab=oan}
 C {lab_pin.sym} 1240 3760 0 0 {name=l228 lab=vss}
