@@ -119,6 +119,12 @@ Higher Q0 at ss_cold
    8.9, r at Q code 7 from 0.70 to 0.78 and the step decay ratio from 0.26 to 0.34 (step bench,
    ss_cold, 10 samples), still inside the 0.5 limit.
 
+Compression just under the stretch limit (open, attempt 1)
+   With the tank level from the M2 replica, M2's output conductance fell and the gain at tt rose
+   from 13.4 to 13.7 dB, so the input 1 dB compression point moved from -29.7 to -30.08 dBm
+   (compression bench, tt, commit 912e8d2). A smaller input pair would buy it back at the cost
+   of noise figure, which is further from its own stretch limit.
+
 Calibration preamp pair in triode at ss_hot
    The calibration cell's preamp pair AP/AN kept 141 mV at ss_hot with the oscillation on, since
    its gate swings with the tank under a cascode whose gate sits on vdd. The cascodes are now
@@ -200,8 +206,8 @@ Offset at zero swing moves with temperature (offset attempt 4)
    bench, commit efb2760), -1.57 % at ss_cold code 0 to -0.20 % at ss_hot code 31.
 
 Swing outside 20 to 40 mV at two corners (open)
-   The same temperature slope takes the swing from 18.1 mV (ff_cold, code 0) to 45.1 mV (ff_hot,
-   code 31) (startup bench, commit efb2760). Both ends still count cleanly and the offset holds,
+   The same temperature slope takes the swing from 18.2 mV (ff_cold, code 0) to 45.6 mV (ff_hot,
+   code 31) (startup bench, commit 912e8d2). Both ends still count cleanly and the offset holds,
    but the plan's 20 to 40 mV window is missed. A cross pair whose capacitance tracks the switched
    compensation would remove the need to steer the swing with temperature.
 
@@ -376,21 +382,37 @@ the open entry on the swing above).
 Core layout
 -----------
 
-The core was drawn in Magic Tcl, on a branch of its own until it meets its rows. DRC is clean in
-Magic and KLayout and netgen matches it.
+The core is drawn in Magic Tcl on the branch layout-wip until it meets its rows. At its commit
+1ec65a5, before the calibration cell gained its preamp, ``signoff run signoff/core.toml`` passed:
+DRC clean in Magic and KLayout, LVS matched, the Q-cell cross-wire fault caught, and
+core_bandwidth 86 to 115 MHz at the four corners. The area is 49,246 um^2.
 
-Layout wiring pushes the tank to the end of the DAC range (open)
-   The extracted core adds about 173 fF to each tank node and 11 fF to node x, against the 5 fF
-   and 2 fF of the schematic's estimate. Moving the passives beside the tank risers and spacing
-   the tank tracks cut it from 185 fF. The trim code rises from 13 to 28 at tt and saturates at
-   31 at both ss corners (851 and 865 MHz), and the bandwidth at ff_cold is 128 MHz (scratch copy
-   of the filter bench on the extracted core, all four corners). Shorter tank wiring or more DAC
-   range is needed.
+Layout wiring pushed the tank to the end of the DAC range
+   The first drawn core added 173 fF to each tank node against the schematic's 5 fF estimate, and
+   the trim code saturated at both ss corners. In differential terms the load is about 134 fF a
+   node: 46 fF to ground (31 fF of it inside the Q cell and calibration cell), 15 fF between the
+   tank nodes, which counts twice, and the wells of the calibration pair and the gyrator
+   cascode. Spacing the tank risers from vbp and q2 and separating the two tank jogs cut it from
+   152 to 141 fF, and the tank capacitor halves went from 5 x 5 to 3 x 3 um to give the rest back.
+   The trim code on the extracted core is 17 to 26, about 5 codes above the schematic's, since
+   node x also carries some 10 fF of wiring, which raises the inductance by about 13 %.
 
-Headroom probes void runs on an extracted core
-   The filter bench reads device probes such as ``@m.xdut.xcore.xgyrp.xm1...``, which do not exist
-   in the flat extracted netlist, so every run errors. The headroom figure must come from a bench
-   that simulates the schematic.
+Node x coupling widened the bandwidth
+   At ff_cold the extracted core gave 127.5 MHz against 120, and Q0 fell from 6.6 to about 5.1.
+   The 3.5 fF from each gyrator's node x to its own tank feeds forward across the gyrator and adds
+   loss, about 9 MHz of bandwidth for each fF. The vbcasp track now runs between the x and tank
+   tracks and M1 reaches the tank along the foot of the row, which leaves 1.95 fF and 115.1 MHz
+   (filter bench on the extracted core, ff_cold).
+
+DAC switch source shorted two unit tracks
+   In the first two-row DAC, the bit-2 switch's source drop stood 0.2 um from a drain drop of the
+   lower row and shorted unit1 to unit2 in LVS. The switch sources now come down midway between the
+   lower-row drains.
+
+Resistor widths the kit does not draw
+   The kit's res_high_po generator draws 0.35, 0.69, 1.41, 2.85 and 5.73 um only. The calibration
+   preamp's loads and tail were 1 um wide, so they are now 1.41 um at the same number of squares
+   (startup bench at the five corners, commit 912e8d2, within 0.5 mV and 0.03 % of before).
 
 Staggered gate contacts shorted to the guard ring
    The search for the lower gate contacts also caught the guard ring's metal1 and shorted gates to
@@ -404,8 +426,20 @@ Serpentine resistors extract short
    A 0.35 um serpentine extracts about 4.16 um shorter than its segments, less 0.13 um per bend,
    so L = 55 read 52.63 and LVS failed. The segments are drawn longer and rounded to 10 nm.
 
+Calibration run too slow on the extracted core (open)
+   The cal bench at tt on the extracted core took 21.3 minutes on one thread, against the 15 the
+   plan allows and the bench's own 20-minute limit, with the 698 capacitors of the extraction. The
+   cause is not yet found.
+
 Benches and logic
 -----------------
+
+Headroom probes void runs on an extracted core
+   The headroom figure reads device probes such as ``@m.xdut.xcore.xgyrp.xm2...``, which do not
+   exist in the flat extracted netlist, so with the layout key in ``signoff run`` reports the
+   headroom row as not measured. Headroom is now its own bench, so the filter bench keeps working
+   on the extracted core. With ``--schematic`` the schematic trims to a lower code than the drawn
+   core, because its tank halves are sized for the drawn wiring, so that figure needs care.
 
 Vectors lost between analyses
    In ngspice control scripts a vector made by ``let`` belongs to the plot of the last analysis,

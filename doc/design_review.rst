@@ -6,8 +6,9 @@ and the plan and who worked concrete cases by hand. A second reading of the plan
 injection-lock case (row 8). The first transistor cut was then run at the corners, at crossings and
 over mismatch samples, and a revision of the plan was read again; rows 9 to 17 are its findings. This page keeps each finding with the run in this
 project that covers it. Figures are from the schematic at the typical corner, from the runs named
-in the last column, from the ``signoff run`` of this configuration on 2026-12-23 (rows 9 to 17: 09:49 to 10:10 UTC, commit 0b58361), unless the
-row says otherwise.
+in the last column, from the ``signoff run`` of this configuration on 2026-12-23 (09:49 to 10:10 UTC, commit 0b58361), unless the
+row says otherwise. Rows 10, 11, 13 and 15 give the bench runs of commits efb2760 and 912e8d2 on
+the same day, 16:30 to 17:45 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +46,7 @@ row says otherwise.
      - serious
      - PMOS input pair with its gates at ``vcm`` (0.26 V) from the termination's centre tap and
        a plain PMOS tail from vdd.
-     - filter bench ``headroom_mv`` at every corner: 126 mV at tt, 146 mV at ff_cold, -33 mV
-       at ss_cold and -121 mV at ss_hot, in the Q-cell tail (listed as open); gain row at
-       every corner (11.1 dB at worst)
+     - headroom bench at every corner (row 13); gain row at every corner (11.3 dB at worst)
    * - 4
      - The input pair's fixed current flows in M2, so code 0 loses more current than the square
        root law expects and one LSB moves f by up to 3.2 %.
@@ -102,9 +101,11 @@ row says otherwise.
        and TARGET = 135 was fitted to one run.
      - serious
      - A regulated calibration cell holds 21 to 30 mV a side and switches in, in filter mode,
-       the capacitance its pair adds when on. TARGET comes from d = -1 % and h in the RTL. The
-       offset still spans -2.1 to +0.2 %, so the ``offset_error`` row is listed as unmet (about
-       1.2 % against 1 %).
+       the capacitance its pair adds when on. TARGET comes from d = -1 % and h in the RTL. A
+       resistor-tailed preamp ahead of the amplitude detectors lets the swing rise with
+       temperature as the offset at zero swing asks, and the offset lies within 0.80 % of d
+       at every corner and within 0.82 % at the crossings. The swing runs 18.2 to 45.6 mV a
+       side against the plan's 20 to 40 mV (listed).
      - startup bench ``offset_error_pct`` (project row ``offset_error``) at every corner; cal
        bench at every corner and over 8 samples
    * - 11
@@ -112,7 +113,9 @@ row says otherwise.
        and 6.4 ns against 4.72 ns).
      - moderate
      - mute rises six reference cycles before the first window; the tail current is steered at
-       the tail by make-before-break switches, so vbp is not kicked.
+       the tail by make-before-break switches, so vbp is not kicked. A hold capacitor on the
+       calibration cell's steering gate keeps the swing through a DAC step, so window 2 no
+       longer counts a collapse (spread 3.35 % before, 0.21 % now).
      - cal bench ``period_spread_pct_w1`` to ``period_spread_pct_w5``
    * - 12
      - The search error is one-sided, up to one LSB (3.3 % low at code 0).
@@ -124,11 +127,11 @@ row says otherwise.
      - Tails without headroom at 1.62 V (Q-cell tail -121 mV at ss_hot).
      - serious
      - Q-cell pairs AC-coupled and biased at vss, vcm at 0.09 V, the input tail steered at the
-       tail, PMOS cascodes in wells on their own sources, the tank level set between M1 and M2.
-       Filter mode keeps at least 146 mV, but with the oscillation on, M2 keeps 110 to 125 mV
-       at the cold corners, so the ``headroom`` row is listed where it misses.
-     - filter bench ``headroom_mv`` (project row ``headroom``) at every corner, in filter mode
-       and with the calibration cell on
+       tail, PMOS cascodes in wells on their own sources, and the tank level made from an M2
+       replica's Vgs (0.35 to 0.48 V over the corners). The least headroom is 152 mV (ff_hot,
+       the sense input with the oscillation on) and 171 mV at ss_cold.
+     - headroom bench ``headroom_mv`` (project row ``headroom``) at every corner and crossing,
+       in filter mode and once the calibration loop has settled
    * - 14
      - The centre could not be measured where Q is low (ff, 85 C, 1.62 V: the ring died before
        its eleventh crossing).
@@ -139,8 +142,9 @@ row says otherwise.
    * - 15
      - The main figure had no mismatch row.
      - moderate
-     - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt. It misses
-       in sample 2, where the calibration oscillation dies (listed).
+     - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt. Sample 2
+       lost its oscillation until the amplitude detectors got a preamp; all 8 samples now end
+       within 1.74 %.
      - that row
    * - 16
      - The gain, compression and noise budgets of the revision did not agree.
