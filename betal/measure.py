@@ -55,6 +55,10 @@ def read_wrdata(path, scale="frequency"):
 
     if len(rows) < 3:
         raise MeasurementError(f"{path}: {len(rows)} points, at least 3 are needed")
+    # ngspice writes a transient breakpoint more than once, so a repeated time keeps its last point
+    if scale == "time":
+        repeated = np.append(np.diff(table[:, 0]) == 0, False)
+        table = table[~repeated]
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: {scale} does not increase")

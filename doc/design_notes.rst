@@ -434,6 +434,12 @@ Calibration run too slow on the extracted core (open)
 Benches and logic
 -----------------
 
+Repeated breakpoint voided a mismatch sample
+   In the ``signoff run`` of commit 9301873 (17:53 to 18:35 UTC) ngspice wrote the time 1.8701 us
+   three times in sample 6's div_clk file, and the cal post script refused the file because time
+   did not increase. Transient reads now keep the last of a repeated time and still refuse time
+   that goes back; the sample then reads 0.17 %.
+
 Headroom probes void runs on an extracted core
    The headroom figure reads device probes such as ``@m.xdut.xcore.xgyrp.xm2...``, which do not
    exist in the flat extracted netlist, so with the layout key in ``signoff run`` reports the

@@ -121,3 +121,22 @@ def test_bad_input_fails(tmp_path, content):
 def test_main_exits_nonzero_on_missing_file(tmp_path, capsys):
     assert cal_post.main([str(tmp_path)]) == 1
     assert "div_clk.txt" in capsys.readouterr().err
+
+
+def test_repeated_breakpoint_keeps_its_last_point(tmp_path):
+    path = tmp_path / "div_clk.txt"
+    time, level = square_wave(steady_edges())
+    at = len(time) // 2
+    time = np.insert(time, at, [time[at]] * 2)
+    level = np.insert(level, at, [level[at]] * 2)
+    write_wave(path, time, level)
+    result = table(path)
+    for index in range(1, 6):
+        assert result[f"period_spread_pct_w{index}"] < 0.01
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "div_clk.txt"
+    path.write_text(" time div\n 0 0\n 2e-9 1\n 1e-9 0\n 3e-9 1\n")
+    with pytest.raises(MeasurementError):
+        cal_post.figures(path, VDD / 2)
