@@ -53,12 +53,12 @@ def read_wrdata(path, scale="frequency"):
             if not np.isfinite(table[row_index, column]):
                 raise MeasurementError(f"{path}:{line_number}: {header[column]} is {text}")
 
-    if len(rows) < 3:
-        raise MeasurementError(f"{path}: {len(rows)} points, at least 3 are needed")
     # ngspice writes a transient breakpoint more than once, so a repeated time keeps its last point
     if scale == "time":
         repeated = np.append(np.diff(table[:, 0]) == 0, False)
         table = table[~repeated]
+    if len(table) < 3:
+        raise MeasurementError(f"{path}: {len(table)} points, at least 3 are needed")
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: {scale} does not increase")
