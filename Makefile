@@ -3,14 +3,19 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 CELLS := gm gyrator qcell calcell dac bias sense div2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim demo test check plots clean
+CORE_CELLS := gyrator qcell calcell dac
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlists cosim build/bench/source_noise.spice build/bench/offset_design.spice
+.PHONY: all netlists cosim layout extraction demo test check plots clean
+
+all: netlists cosim layout extraction build/betal_core.spice build/bench/core_schematic.spice \
+	build/bench/source_noise.spice build/bench/offset_design.spice
 
 netlists: $(NETLISTS)
 
@@ -20,6 +25,36 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory; set bus_replacement_char {__}' \
 		-o $(abspath $(@D)) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@
+
+# The drawn core's schematic: the hand-written level and its leaves
+build/betal_core.spice: spice/betal_core.spice $(CORE_CELLS:%=build/xschem/%.spice)
+	cat $^ > $@
+
+# Headroom reads device probes, which the extracted core renumbers, so its bench simulates the
+# schematic core under names of its own, instance names too, since signoff rewrites probe paths
+# through xcore.
+build/bench/core_schematic.spice: build/betal_core.spice spice/betal_top.spice
+	@mkdir -p $(@D)
+	sed -E 's/\<(betal_top|betal_core|gyrator|qcell|calcell|dac)\>/\1_schematic/g; s/^xcore /xcore_schematic /' $^ > $@
+	@grep -q '^.subckt betal_top_schematic ' $@
+
+# Magic runs in the build folder, where it writes the cells it generates
+layout: build/layout/betal_core.gds
+
+build/layout/betal_core.gds: layout/betal_core.tcl $(CORE_CELLS:%=layout/%.tcl)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/betal_core.tcl > magic.log 2>&1
+	test -s $@
+
+# The core as the benches simulate it: Magic's capacitance extraction, fingers merged
+extraction: build/extraction/betal_core.spice
+
+build/extraction/betal_core.spice: build/layout/betal_core.gds layout/extract_core.tcl \
+		betal/merge_core.py build/betal_core.spice
+	rm -rf build/extraction && mkdir -p build/extraction
+	cd build/extraction && $(MAGIC) ../../layout/extract_core.tcl > magic.log 2>&1
+	$(PYTHON) -m betal.merge_core build/extraction/betal_core.magic.spice build/betal_core.spice \
+		--output $@
 
 # vlnggen exits 0 even when Verilator fails, so the library is checked
 cosim: build/cosim/betal_cosim.so
@@ -33,17 +68,19 @@ build/bench/source_noise.spice: betal/source_noise.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m betal.source_noise > $@
 
-# Every committed PNG comes from here. The filter bench runs at the four locked corners on the
-# schematic.
+# Every committed PNG comes from here. The filter bench runs at the four locked corners with the
+# core drawn and extracted, and KLayout draws the core (PYTHON_EXE is the Python with its module).
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold
 FILTER_RUNS := build/signoff/betal.sim.filter/spec/filter
 
 plots: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	signoff sim signoff/betal.toml filter
+	@# the plot needs the runs, not the rows' verdict; betal.plots fails on a corner with no run
+	-signoff sim signoff/betal.toml filter
 	$(PYTHON) -m betal.plots --filter-runs $(FILTER_RUNS) --corners $(PLOT_CORNERS) \
 		--filter-png doc/filter_response.png \
-		--note "filter bench, Q code 4 at the trim code, schematic, $$(git rev-parse --short HEAD)"
+		--note "filter bench, Q code 4 at the trim code, core extracted, $$(git rev-parse --short HEAD)"
+	$(PYTHON_EXE) -m betal.layout_plot build/layout/betal_core.gds doc/core_layout.png
 
 # The startup bench judges the calibration offset against the same d that sets TARGET
 build/bench/offset_design.spice: rtl/betal_cal.sv

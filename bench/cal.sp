@@ -2,7 +2,6 @@ betal cal: reset, calibrate, then ring the filter with an input step
 
 .include spice/betal.spice
 .include spice/betal_top.spice
-.include spice/betal_core.spice
 .include build/bench/source_noise.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,7 +1,6 @@
 betal filter: trim to 915 MHz by AC, then gain, bandwidth and S11 at Q codes 0, 4 and 7
 
 .include spice/betal_top.spice
-.include spice/betal_core.spice
 
 xdut inp inn outp outn iref d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clk vdd 0 betal_top
 

@@ -1,13 +1,18 @@
 betal headroom: trim to 915 MHz by AC, then the least Vds - Vdsat in filter mode and in calibration
 
 .include spice/betal_top.spice
-.include spice/betal_core.spice
+.include build/bench/core_schematic.spice
 
-xdut inp inn outp outn iref d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clk vdd 0 betal_top
+* The drawn core finds the trim code and the schematic core, whose devices keep their names,
+* is probed at that code. Extraction adds capacitance only, so both sit at the same bias.
+xtrim inpt innt outpt outnt ireft d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clkt vdd 0 betal_top
+xdut inp inn outp outn iref d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clk vdd 0 betal_top_schematic
 
 vdd vdd 0 {vdd}
 biref vdd iref i=10u*(temper+273.15)/300.15
 rref vdd iref 10meg
+bireft vdd ireft i=10u*(temper+273.15)/300.15
+rreft vdd ireft 10meg
 
 * control pins through 50 ohm, filter mode
 vd4 d4s 0 0
@@ -41,9 +46,19 @@ ccn cn in 10n
 vip ip inp 0
 vin in inn 0
 
+* the same source and load on the drawn core
+vspt spt 0 dc 0 ac 0.5
+vsnt snt 0 dc 0 ac -0.5
+rspt spt cpt 50
+rsnt snt cnt 50
+ccpt cpt inpt 10n
+ccnt cnt innt 10n
+
 * mixer load
 clp outp 0 200f
 cln outn 0 200f
+clpt outpt 0 200f
+clnt outnt 0 200f
 
 * starts the calibration oscillation in the headroom run, idle until then
 ikick outn outp pulse(0 0 1n 20p 20p 100p 1)
@@ -64,7 +79,7 @@ foreach bit 16 8 4 2 1
   alter vd0 dc = $supply * (trial - 2 * floor(trial / 2))
   set trial = $&trial
   ac lin 121 0.4e9 1.6e9
-  let gain = mag(v(outp) - v(outn))
+  let gain = mag(v(outpt) - v(outnt))
   meas ac gain_max max gain
   let gain_edge = gain_max / sqrt(2)
   meas ac f_low when gain=gain_edge rise=1
@@ -87,7 +102,7 @@ foreach step 0 1
     alter vd0 dc = $supply * (trial - 2 * floor(trial / 2))
     set trial = $&trial
     ac lin 121 0.4e9 1.6e9
-    let gain = mag(v(outp) - v(outn))
+    let gain = mag(v(outpt) - v(outnt))
     meas ac gain_max max gain
     let gain_edge = gain_max / sqrt(2)
     meas ac f_low when gain=gain_edge rise=1
@@ -114,17 +129,17 @@ alter vq1 dc = 0
 alter vq0 dc = 0
 
 * devices on in both modes
-set common_n = ( xcore.xgyrp.xm1 xcore.xgyrp.xm2 xcore.xgyrp.xm10 xcore.xgyrn.xm1 xcore.xgyrn.xm2 )
-set common_n = ( $common_n xcore.xgyrn.xm10 xcore.xdac.xm1_0_ )
-set common_n = ( $common_n xcore.xcalcell.xap xcore.xcalcell.xan xcore.xcalcell.xacp xcore.xcalcell.xacn )
-set common_p = ( xcore.xgyrp.xm3 xcore.xgyrp.xm4 xcore.xgyrp.xm5 xcore.xgyrp.xm6 )
-set common_p = ( $common_p xcore.xgyrn.xm3 xcore.xgyrn.xm4 xcore.xgyrn.xm5 xcore.xgyrn.xm6 )
-set common_p = ( $common_p xcore.xgyrp.xm7 xcore.xgyrp.xm8 xcore.xgyrn.xm7 xcore.xgyrn.xm8 )
-set common_p = ( $common_p xcore.xqcell.xmt xcore.xqcell.xmx xcore.xqcell.xmy )
-set common_p = ( $common_p xcore.xqcell.xmt2 xcore.xqcell.xmx2 xcore.xqcell.xmy2 )
-set common_p = ( $common_p xcore.xqcell.xmu0 xcore.xqcell.xmv0 xcore.xqcell.xmw0 )
-set common_p = ( $common_p xcore.xqcell.xmu1 xcore.xqcell.xmv1 xcore.xqcell.xmw1 )
-set common_p = ( $common_p xcore.xdac.xm7 xcore.xdac.xm8 xgm.xm1 xbias.xm6 )
+set common_n = ( xcore_schematic.xgyrp.xm1 xcore_schematic.xgyrp.xm2 xcore_schematic.xgyrp.xm10 xcore_schematic.xgyrn.xm1 xcore_schematic.xgyrn.xm2 )
+set common_n = ( $common_n xcore_schematic.xgyrn.xm10 xcore_schematic.xdac.xm1_0_ )
+set common_n = ( $common_n xcore_schematic.xcalcell.xap xcore_schematic.xcalcell.xan xcore_schematic.xcalcell.xacp xcore_schematic.xcalcell.xacn )
+set common_p = ( xcore_schematic.xgyrp.xm3 xcore_schematic.xgyrp.xm4 xcore_schematic.xgyrp.xm5 xcore_schematic.xgyrp.xm6 )
+set common_p = ( $common_p xcore_schematic.xgyrn.xm3 xcore_schematic.xgyrn.xm4 xcore_schematic.xgyrn.xm5 xcore_schematic.xgyrn.xm6 )
+set common_p = ( $common_p xcore_schematic.xgyrp.xm7 xcore_schematic.xgyrp.xm8 xcore_schematic.xgyrn.xm7 xcore_schematic.xgyrn.xm8 )
+set common_p = ( $common_p xcore_schematic.xqcell.xmt xcore_schematic.xqcell.xmx xcore_schematic.xqcell.xmy )
+set common_p = ( $common_p xcore_schematic.xqcell.xmt2 xcore_schematic.xqcell.xmx2 xcore_schematic.xqcell.xmy2 )
+set common_p = ( $common_p xcore_schematic.xqcell.xmu0 xcore_schematic.xqcell.xmv0 xcore_schematic.xqcell.xmw0 )
+set common_p = ( $common_p xcore_schematic.xqcell.xmu1 xcore_schematic.xqcell.xmv1 xcore_schematic.xqcell.xmw1 )
+set common_p = ( $common_p xcore_schematic.xdac.xm7 xcore_schematic.xdac.xm8 xgm.xm1 xbias.xm6 )
 
 * DAC units that the trim code turns on
 foreach bit 0 1 2 3 4
@@ -132,14 +147,14 @@ foreach bit 0 1 2 3 4
   if floor($best / weight) - 2 * floor($best / weight / 2) > 0.5
     let unit = $bit + 2
     set unit = $&unit
-    set common_n = ( $common_n xcore.xdac.xm{$unit}_0_ )
+    set common_n = ( $common_n xcore_schematic.xdac.xm{$unit}_0_ )
   end
 end
 
 * mode 0: filter, input pair and calibration dummy on
 * mode 1: calibration, muted input on its dummy pair, calibration pair and sense on
-set filter_p = ( xgm.xm4 xgm.xm5 xcore.xcalcell.xmt xcore.xcalcell.xmv xcore.xcalcell.xmw )
-set cal_p = ( xgm.xm6 xgm.xm7 xcore.xcalcell.xmt xcore.xcalcell.xmx xcore.xcalcell.xmy )
+set filter_p = ( xgm.xm4 xgm.xm5 xcore_schematic.xcalcell.xmt xcore_schematic.xcalcell.xmv xcore_schematic.xcalcell.xmw )
+set cal_p = ( xgm.xm6 xgm.xm7 xcore_schematic.xcalcell.xmt xcore_schematic.xcalcell.xmx xcore_schematic.xcalcell.xmy )
 set cal_p = ( $cal_p xsense.xmt xsense.xmip xsense.xmin )
 foreach dev $common_n
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]

@@ -1,7 +1,6 @@
 betal supply: signal gain over supply-to-output gain at centre
 
 .include spice/betal_top.spice
-.include spice/betal_core.spice
 
 xdut inp inn outp outn iref d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clk vdd 0 betal_top
 

@@ -7,9 +7,10 @@
 xgyrp tankp vbcg vbp vbcasp vdd vss gyrator
 xgyrn tankn vbcg vbp vbcasp vdd vss gyrator
 
-* tank capacitor, two anti-parallel halves so each node carries one bottom plate
-xctankp tankp tankn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-xctankn tankn tankp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+* tank capacitor, two anti-parallel halves so each node carries one bottom plate. The drawn
+* core adds about 140 fF of wiring to each tank node, so the halves are 2 x 2 um.
+xctankp tankp tankn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xctankn tankn tankp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 
 * negative conductance
 xqcell tankp tankn q2 q1 q0 vbp vdd vss qcell

@@ -268,7 +268,7 @@ C {lab_pin.sym} 1700 2210 0 1 {name=l112 lab=vdf}
 C {lab_pin.sym} 1660 2180 0 0 {name=l113 lab=calb}
 C {lab_pin.sym} 1700 2180 0 1 {name=l114 lab=vss}
 T {SF: minimum} 1640 2225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CK model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 0 {name=l115 lab=calbb}
 C {lab_pin.sym} 0 2430 0 0 {name=l116 lab=vd}
 T {CK: about 55 fF, lifts vd by about 0.3 V at enable against CI} -40 2445 0 0 0.2 0.2 {}

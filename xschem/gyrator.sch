@@ -104,9 +104,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 
 C {lab_pin.sym} 0 370 0 1 {name=l41 lab=xgate}
 C {lab_pin.sym} 0 430 0 1 {name=l42 lab=vdd}
 T {filters mirror noise at 915 MHz, DAC steps still settle in 40 ns} -40 445 0 0 0.2 0.2 {}
-C {parax_cap.sym} 300 400 0 0 {name=Cwire_x gnd=vss value=2f m=1}
-C {lab_pin.sym} 300 390 0 1 {name=l43 lab=x}
-T {estimated wire load} 260 430 0 0 0.2 0.2 {}
-C {parax_cap.sym} 600 400 0 0 {name=Cwire_tank gnd=vss value=5f m=1}
-C {lab_pin.sym} 600 390 0 1 {name=l44 lab=tank}
-T {estimated wire load} 560 430 0 0 0.2 0.2 {}

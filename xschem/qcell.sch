@@ -30,12 +30,6 @@ C {lab_pin.sym} 900 -30 0 1 {name=l8 lab=gn}
 C {lab_pin.sym} 900 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=vss}
 T {same as RP} 860 45 0 0 0.2 0.2 {}
-C {parax_cap.sym} 1200 0 0 0 {name=Cwire_gp gnd=vss value=2f m=1}
-C {lab_pin.sym} 1200 -10 0 1 {name=l11 lab=gp}
-T {estimated wire load} 1160 30 0 0 0.2 0.2 {}
-C {parax_cap.sym} 0 200 0 0 {name=Cwire_gn gnd=vss value=2f m=1}
-C {lab_pin.sym} 0 190 0 1 {name=l12 lab=gn}
-T {estimated wire load} -40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MT W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

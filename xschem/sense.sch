@@ -116,12 +116,12 @@ C {parax_cap.sym} 1260 520 0 0 {name=Cwire_tail gnd=vss value=1f m=1}
 C {lab_pin.sym} 1260 510 0 0 {name=l45 lab=tail}
 T {estimated wire load} 1290 540 0 0 0.2 0.2 {}
 T {preamp load} 0 690 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=RLP W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=RLP W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 750 0 0 {name=l46 lab=outp}
 C {lab_pin.sym} 0 810 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} -20 780 0 0 {name=l48 lab=vss}
 T {RLP: about 5.6 kOhm, the 0.22 V drop keeps MIP and MIN saturated at ff_hot} 50 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 780 0 0 {name=RLN W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 780 0 0 {name=RLN W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 750 0 0 {name=l49 lab=outn}
 C {lab_pin.sym} 420 810 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 400 780 0 0 {name=l51 lab=vss}
