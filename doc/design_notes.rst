@@ -382,54 +382,118 @@ the open entry on the swing above).
 Core layout
 -----------
 
-The core is drawn in Magic Tcl on the branch layout-wip until it meets its rows. At its commit
-1ec65a5, before the calibration cell gained its preamp, ``signoff run signoff/core.toml`` passed:
-DRC clean in Magic and KLayout, LVS matched, the Q-cell cross-wire fault caught, and
-core_bandwidth 86 to 115 MHz at the four corners. The area is 49,246 um^2.
+The core is drawn by layout/betal_core.tcl, which sources one Magic Tcl file for each block
+(gyrator, qcell, calcell, dac), places the cells and wires them: the gyrators mirrored about the
+axis with their tank risers on the calibration cell's tank ports, the tank capacitor halves
+between them, the Q cell above, the calibration cell and the DAC below, and bias and supply rails
+in a channel on each side, joined under the DAC. Each block was first brought to DRC clean and
+LVS matched on its own. On commit 2ee3d7c ``signoff run signoff/core.toml`` gave SIGNOFF PASS:
+DRC clean in Magic and KLayout, LVS matched, the Q-cell cross-wire fault caught by LVS, and
+core_bandwidth 81.9 to 105.3 MHz at the four corners; the area figure is 53,899 um^2. The
+figures below come from the ``signoff run signoff/betal.toml`` of that commit (23:52 to 00:25
+UTC) unless an entry names another run.
 
-Layout wiring pushed the tank to the end of the DAC range
-   The first drawn core added 173 fF to each tank node against the schematic's 5 fF estimate, and
-   the trim code saturated at both ss corners. In differential terms the load is about 134 fF a
-   node: 46 fF to ground (31 fF of it inside the Q cell and calibration cell), 15 fF between the
-   tank nodes, which counts twice, and the wells of the calibration pair and the gyrator
-   cascode. Spacing the tank risers from vbp and q2 and separating the two tank jogs cut it from
-   152 to 141 fF, and the tank capacitor halves went from 5 x 5 to 3 x 3 um to give the rest back.
-   The trim code on the extracted core is 17 to 26, about 5 codes above the schematic's, since
-   node x also carries some 10 fF of wiring, which raises the inductance by about 13 %.
+Tank load from the wiring
+   The drawn core adds about 143 fF to each tank node, 30 fF of it to ground, 29 fF to the Q
+   cell's own gate node beside its coupling capacitor, 24 fF to the calibration pair's source and
+   12.6 fF between the tank nodes. With 5 x 5 um tank halves the trim code reached 31 at ss_hot
+   and the centre sat at the bottom of the range, so the halves are now 2 x 2 um, which puts the
+   trim at 13 to 21 (filter bench on the extracted core).
 
-Node x coupling widened the bandwidth
-   At ff_cold the extracted core gave 127.5 MHz against 120, and Q0 fell from 6.6 to about 5.1.
-   The 3.5 fF from each gyrator's node x to its own tank feeds forward across the gyrator and adds
-   loss, about 9 MHz of bandwidth for each fF. The vbcasp track now runs between the x and tank
-   tracks and M1 reaches the tank along the foot of the row, which leaves 1.95 fF and 115.1 MHz
-   (filter bench on the extracted core, ff_cold).
+Calibration cell wiring on the amplitude loop
+   In the first cut of the drawn calibration cell the preamp inputs, outputs and detector gates
+   carried 50 to 57 fF of wiring each. The preamp's pole fell near 500 MHz and the input and
+   detector dividers lost the rest, so the loop held 75 to 123 mV a side and the offset moved to
+   -15 to -18 % (startup bench at tt). The second cut puts the preamp, its input capacitors and
+   the detector in one group on the axis, which leaves 15 to 18 fF on those nodes. The swing is
+   then 34 to 51 mV at tt and 22.7 to 67.9 mV over the corners (still listed as cal_swing).
+
+Design offset on the drawn core
+   On the drawn core the startup bench gives offsets from -3.68 % (ss_cold, code 31) to -1.95 %
+   (ss_hot, code 31), flat over codes at each corner, against -2.1 to +0.2 % on the schematic.
+   d is the middle of that range, -2.8 %, as it was the middle of the schematic's, which puts
+   TARGET at 143. Every code and corner then lies within 0.88 % of d, and the centre after
+   calibration is within 1.04 % at every corner and 1.93 % over the 8 samples.
+
+Bandwidth at ff_hot after the second cut (open)
+   With the second cut of the calibration cell Q0 at tt fell from 6.9 to 5.9 and the bandwidth
+   rose from 80.0 to 100.6 MHz at tt and to 121.0 MHz at ff_hot, against 120. The couplings of
+   the tank to the cell's nodes are small (6.5 fF to each preamp input beside its own capacitor,
+   under 0.8 fF to the detector gates), so where the loss enters is not yet found. Attempt 1, the
+   Q cell's fixed tail at 6 um in a scratch netlist, gave 120.07 MHz.
+
+Supply rejection on the extracted core (open)
+   The worst of 30 mismatch samples at tt is 25.7 dB (9 under 30 dB), against 40 dB on the
+   schematic. Attempt 1 removed in a scratch netlist the 1.9 fF by which tankp couples more to
+   vdd than tankn, and gave 24.7 dB, so the loss comes with the mismatch draw. The drawn rails
+   give vbp 88 fF to vss and 36 fF to vdd, so at 915 MHz vbp no longer follows vdd and the PMOS
+   sources see the supply on their gates. Attempt 2, 1 pF from vbp to vdd in a scratch netlist,
+   gave 29.1 dB (3 samples under 30 dB). Attempt 3, 1 pF more from vbcasp to vdd, gave 24.5 dB,
+   so the cascode gate's coupling to vss was offsetting part of it. Both ran at tt with 30
+   samples during the CI run of commit e4d3df9. The path needs a balance of the bias lines'
+   references that is not yet worked out.
+
+Kick capacitor diluted by the drawn steering gate
+   The steering gate carries 70 fF of wiring in the drawn cell, so the 5 x 5 um kick capacitor no
+   longer lifted it at enable and start-up took 177 ns at ff_hot and 113 ns at ss_hot at code 0.
+   At 8 x 8 um it is 22 and 18 ns there.
+
+Fingers extracted as separate transistors
+   Magic writes every finger as a transistor, 425 in the core against 169 in the schematic, and
+   a transient bench slowed by about three times: the startup bench at tt took about 12 minutes
+   and the cal bench at tt did not finish in its 20 minutes. The project's netlist
+   (betal/merge_core.py, from the core script's flat extraction) writes parallel fingers as one
+   instance of one finger with m copies, and mult = m so that the kit's mismatch term sees the
+   whole device. At the four corners the filter bench gives the same trim, gain and bandwidth as
+   on signoff's own extraction to four digits, and the cal bench at tt takes 10.3 minutes on one
+   thread with nothing else running (23:21 to 23:31 UTC, commit 8353973) and up to 13.3 minutes
+   beside seven other runs in the full ``signoff run``. Writing them instead as one device of nf fingers moved the trim by up to three codes,
+   since the junction areas then enter the model in another way.
+
+Headroom probed through the extracted core
+   signoff rewrites device probes under the instance xcore for the extracted netlist, so the
+   headroom bench now simulates a copy of the schematic core under names of its own
+   (build/bench/core_schematic.spice, made by the Makefile). The trim code comes from the drawn
+   core in the same deck, because the schematic core, without the wiring, trims about eight codes
+   lower. Extraction adds capacitance only, so both sit at the same bias.
+
+Sense input pair at ff_hot (headroom)
+   At the drawn core's codes the least headroom was 148 mV at ff_hot in calibration, in the sense
+   input MIP. Attempt 1, MIP at 4 um, gave 140.8 mV, since the margin is about the threshold less
+   the drop on the load and not the overdrive. Attempt 2, loads RLP and RLN at 4.5 um, gives
+   171.8 mV.
 
 DAC switch source shorted two unit tracks
-   In the first two-row DAC, the bit-2 switch's source drop stood 0.2 um from a drain drop of the
-   lower row and shorted unit1 to unit2 in LVS. The switch sources now come down midway between the
-   lower-row drains.
+   In an earlier two-row DAC the bit-2 switch's source drop stood 0.2 um from a drain drop of the
+   lower row and shorted unit1 to unit2 in LVS. The drops of different nets now stand at least
+   0.39 um apart.
 
 Resistor widths the kit does not draw
    The kit's res_high_po generator draws 0.35, 0.69, 1.41, 2.85 and 5.73 um only. The calibration
    preamp's loads and tail were 1 um wide, so they are now 1.41 um at the same number of squares
    (startup bench at the five corners, commit 912e8d2, within 0.5 mV and 0.03 % of before).
 
-Staggered gate contacts shorted to the guard ring
-   The search for the lower gate contacts also caught the guard ring's metal1 and shorted gates to
-   the supplies. The search window now stops short of the ring. LVS caught it.
-
-Tank riser shorted to cal_en
-   The Q cell's tank riser, carried up to the calibration cell, met that cell's cal_en riser at
-   the same x. The tank now reaches the calibration cell on metal4. LVS caught it.
-
 Serpentine resistors extract short
-   A 0.35 um serpentine extracts about 4.16 um shorter than its segments, less 0.13 um per bend,
-   so L = 55 read 52.63 and LVS failed. The segments are drawn longer and rounded to 10 nm.
+   A 0.35 um serpentine extracts about 4.16 um shorter than its segments, less 0.13 um per bend.
+   Every long resistor is now drawn as straight segments joined in metal1, which LVS merges.
 
-Calibration run too slow on the extracted core (open)
-   The cal bench at tt on the extracted core took 21.3 minutes on one thread, against the 15 the
-   plan allows and the bench's own 20-minute limit, with the 698 capacitors of the extraction. The
-   cause is not yet found.
+CI time over the plan (open)
+   The clean-clone CI run of commit e4d3df9 took 32.3 minutes on 8 cores against 30, with 204
+   CPU minutes of which the 15 cal runs take about 160. The mismatch samples started at 10
+   minutes, as the first cal runs ended, and the carrier and no-reference cal runs, queued after
+   them, started at 20 minutes and ran alone for the last 7. With those two rows ahead of the
+   mismatch row (commit 826f192) the run took 34.6 minutes, since the last two samples then
+   waited for a free worker until 18 and 23 minutes, so the earlier order is kept. The cal runs
+   alone need two rounds of 8 workers at about 12.5 minutes each beside the others.
+
+Tank risers drawn on the wrong side
+   The core script took the calibration cell's tankp x, which is negative, as a distance, so both
+   tank halves were wired across and tankp met tankn. LVS caught it.
+
+Guard rings shared between generated cells
+   Gyrator devices placed with their guard rings overlapping gave Magic's "can't abut or partially
+   overlap between subcells" errors and mcon spacing errors at the corners. The devices now stand
+   0.3 um apart with their own rings, and an n-well fill joins the wells of one row.
 
 Benches and logic
 -----------------
@@ -439,13 +503,6 @@ Repeated breakpoint voided a mismatch sample
    three times in sample 6's div_clk file, and the cal post script refused the file because time
    did not increase. Transient reads now keep the last of a repeated time and still refuse time
    that goes back; the sample then reads 0.17 %.
-
-Headroom probes void runs on an extracted core
-   The headroom figure reads device probes such as ``@m.xdut.xcore.xgyrp.xm2...``, which do not
-   exist in the flat extracted netlist, so with the layout key in ``signoff run`` reports the
-   headroom row as not measured. Headroom is now its own bench, so the filter bench keeps working
-   on the extracted core. With ``--schematic`` the schematic trims to a lower code than the drawn
-   core, because its tank halves are sized for the drawn wiring, so that figure needs care.
 
 Vectors lost between analyses
    In ngspice control scripts a vector made by ``let`` belongs to the plot of the last analysis,

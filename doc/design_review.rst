@@ -101,11 +101,13 @@ the same day, 16:30 to 17:45 UTC.
        and TARGET = 135 was fitted to one run.
      - serious
      - A regulated calibration cell holds 21 to 30 mV a side and switches in, in filter mode,
-       the capacitance its pair adds when on. TARGET comes from d = -1 % and h in the RTL. A
-       resistor-tailed preamp ahead of the amplitude detectors lets the swing rise with
-       temperature as the offset at zero swing asks, and the offset lies within 0.80 % of d
-       at every corner and within 0.82 % at the crossings. The swing runs 18.2 to 45.6 mV a
-       side against the plan's 20 to 40 mV (listed).
+       the capacitance its pair adds when on. TARGET comes from d and h in the RTL, d being
+       the middle of the offsets over codes and corners: -1 % on the schematic, -2.8 % on the
+       drawn core. A resistor-tailed preamp ahead of the amplitude detectors lets the swing
+       rise with temperature as the offset at zero swing asks. On the drawn core the offset lies
+       within 0.88 % of d at every corner and code, and the centre after calibration within
+       1.04 % (``signoff run`` of commit 2ee3d7c, 23:52 to 00:25 UTC). The swing runs 22.7 to
+       67.9 mV a side against the plan's 20 to 40 mV (listed).
      - startup bench ``offset_error_pct`` (project row ``offset_error``) at every corner; cal
        bench at every corner and over 8 samples
    * - 11
@@ -128,8 +130,9 @@ the same day, 16:30 to 17:45 UTC.
      - serious
      - Q-cell pairs AC-coupled and biased at vss, vcm at 0.09 V, the input tail steered at the
        tail, PMOS cascodes in wells on their own sources, and the tank level made from an M2
-       replica's Vgs (0.35 to 0.48 V over the corners). The least headroom is 152 mV (ff_hot,
-       the sense input with the oscillation on) and 171 mV at ss_cold.
+       replica's Vgs (0.35 to 0.48 V over the corners). At the codes the drawn core trims to,
+       the sense loads at 4.5 um, the least headroom is 159.4 mV (ss_hot, filter mode) in the
+       ``signoff run`` of commit 2ee3d7c.
      - headroom bench ``headroom_mv`` (project row ``headroom``) at every corner and crossing,
        in filter mode and once the calibration loop has settled
    * - 14
@@ -143,8 +146,8 @@ the same day, 16:30 to 17:45 UTC.
      - The main figure had no mismatch row.
      - moderate
      - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt. Sample 2
-       lost its oscillation until the amplitude detectors got a preamp; all 8 samples now end
-       within 1.74 %.
+       lost its oscillation until the amplitude detectors got a preamp; on the drawn core all 8
+       samples end within 1.93 % (``signoff run`` of commit 2ee3d7c).
      - that row
    * - 16
      - The gain, compression and noise budgets of the revision did not agree.
@@ -155,5 +158,6 @@ the same day, 16:30 to 17:45 UTC.
    * - 17
      - The plot generator needed a package that nothing installed.
      - minor
-     - ``make plots`` installs matplotlib and draws every committed PNG.
+     - ``make plots`` installs matplotlib and draws every committed PNG: the filter response at
+       the four corners on the extracted core and the core layout, rendered by KLayout.
      - ``make plots`` in a clean clone

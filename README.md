@@ -23,43 +23,49 @@ q_code[2:0], div_clk
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves netlisted with junction areas,
-hand-written SPICE above them), not from a layout. They come from `signoff sim` runs of the
-benches of signoff/betal.toml on 2026-12-23 between 16:30 and 17:50 UTC, on commits efb2760 (cal
-bench with its 8 mismatch samples) and 912e8d2 (the circuit of this version, which differs from
-efb2760 only in the width of three resistors of the calibration preamp), at the four locked
+The core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC) is drawn in Magic and
+every bench simulates its capacitance extraction; the input transconductor, bias, sense and
+dividers are still schematic. The figures come from `signoff run signoff/betal.toml` in the
+workspace on commit 2ee3d7c, 2026-12-23 23:52 to 2026-12-24 00:25 UTC, at the four locked
 corners, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V,
 -40 C), and at the project corner ff_hot (ff, 1.62 V, 85 C, passives high). The CI run of this
 commit repeats every row at every corner.
 
-| Row | Limit | Result (worst) | Status |
-|---|---|---|---|
-| Centre after calibration, tt | at most 4 % | 1.38 % | met on the schematic |
-| Centre over 8 mismatch samples, tt | at most 4 % | 1.74 % (sample 6) | met on the schematic |
-| Calibration time after reset | at most 2.5 us | 2.35 us | met |
-| Power in filter mode, tt | at most 20 mW | 1.91 mW | met |
-| Gain at centre | at least 6 dB | 11.3 dB (ff_hot) | met on the schematic; layout not on main |
-| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 52.4 to 92.0 MHz | met on the schematic; layout not on main |
-| S11 at 915 MHz | at most -10 dB | -21.6 dB (ff_cold) | met on the schematic; layout not on main |
-| Start-up of the calibration oscillation | at most 150 ns | 56.0 ns (ff_hot) | met |
-| Offset from d = -1 %, codes 0, 16, 31 | at most 1 % (project row) | 0.77 % (ss_hot) | met |
-| Headroom, filter mode and calibration | at least 150 mV (project row) | 151.7 mV (ff_hot) | met |
-| Centre with a -30 dBm carrier, tt | at most 4 % | 1.04 % | met |
-| No reference current, tt | ends by 2.5 us with cal_fail | 2.35 us, cal_fail high | met |
-| Model against transistors; slack and routing of the logic | | not built | pending |
+| Row | Limit | Result (worst) | Source | Status |
+|---|---|---|---|---|
+| Centre after calibration, tt | at most 4 % | 0.12 % | extracted core | met |
+| Centre after calibration, every corner | at most 4 % | 1.04 % (ff_hot) | extracted core | met |
+| Centre over 8 mismatch samples, tt | at most 4 % | 1.93 % (sample 6) | extracted core | met |
+| Calibration time after reset | at most 2.5 us | 2.35 us | extracted core | met |
+| Power in filter mode, tt | at most 20 mW | 2.01 mW | extracted core | met |
+| Gain at centre | at least 6 dB | 9.5 dB (ff_hot) | extracted core | met |
+| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 81.9 to 121.0 MHz (ff_hot) | extracted core | missed at ff_hot, listed |
+| S11 at 915 MHz | at most -10 dB | -21.6 dB (ff_cold) | extracted core | met |
+| Supply rejection, 30 samples | at least 30 dB | 25.7 dB (tt, sample 18) | extracted core | missed, listed |
+| Step decay, Q code 7, 10 samples | at most 0.5 | 0.063 (ss_hot) | extracted core | met |
+| Start-up of the calibration oscillation | at most 150 ns | 21.9 ns (ff_hot) | extracted core | met |
+| Offset from d = -2.8 %, codes 0, 16, 31 | at most 1 % (project row) | 0.88 % (ss_cold) | extracted core | met |
+| Headroom, filter mode and calibration | at least 150 mV (project row) | 159.4 mV (ss_hot) | schematic core at the extracted core's trim code | met |
+| Centre with a -30 dBm carrier, tt | at most 4 % | 0.84 % | extracted core | met |
+| No reference current, tt | ends by 2.5 us with cal_fail | 2.35 us, cal_fail high | extracted core | met |
+| Noise figure (stretch) | at most 15 dB | 33.6 dB | extracted core | missed, listed |
+| Input P1dB (stretch) | at least -30 dBm | -24.6 dBm | extracted core | met |
+| Core bandwidth, signoff/core.toml | 30 to 120 MHz | 105.3 MHz (ff_cold) | extracted core | met |
+| Model against transistors; slack and routing of the logic | | | | not built, listed |
 
-The centre at the other corners, supply rejection, step decay, the logic benches, the noise
-figure and compression (stretch rows) are printed by the CI run; the last `signoff run` with
-figures for them is described in doc/design_review.rst.
+`signoff run signoff/core.toml` (the core drawn, every other block schematic) on commit 2ee3d7c
+gave SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen, the planted Q-cell
+wiring slip caught, and core_bandwidth 81.9 to 105.3 MHz at the four locked corners. Its area
+figure is 53,899 um^2. doc/core_layout.png shows the core and doc/filter_response.png the filter
+response at the four corners on the extracted core, both from `make plots`.
 
 The calibration oscillation is held by a regulated calibration cell whose amplitude detectors sit
-behind a preamp, and TARGET is computed in betal_cal from the design offset d = -1 % and half a
+behind a preamp, and TARGET is computed in betal_cal from the design offset d = -2.8 %, the middle
+of the offsets the startup bench gives on the drawn core over codes and corners, and half a
 mid-range LSB. The headroom bench prints the headroom in each mode and the device that sets it,
-and the cal bench prints the div_clk period spread inside each counting window (at most 0.32 %
-over the 8 samples). The crossings of the corners were run once and are recorded in
-doc/design_notes.rst. The core is drawn in Magic Tcl on the branch layout-wip, which is not yet on
-main (see `signoff/pending`). doc/filter_response.png is the filter response at the four corners
-from `make plots`.
+and the cal bench prints the div_clk period spread inside each counting window (at most 0.78 % at
+the corners and 1.21 % over the 8 samples, in window 2). The crossings of the corners were run
+once on the schematic and are recorded in doc/design_notes.rst.
 
 ## Ports
 
@@ -89,24 +95,24 @@ div_clk output feeds the logic.
 | done | 1 | cal_en and mute low, q = q_code, done high |
 | total | 118 (2.36 us) | |
 
-TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -1 % (the design offset of
-the calibration oscillation) and h = 0.73 % (half the step from code 16 to 17). The start step is
+TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -2.8 % (the design offset
+of the calibration oscillation) and h = 0.73 % (half the step from code 16 to 17). The start step is
 12 cycles and mute rises 6 cycles before the first window, so the sequence takes 118 cycles.
 
 ## Building and checking
 
-The flow needs the tools of this machine kind on PATH: ngspice 45, xschem, Verilator, Icarus
+The flow needs the tools of this machine kind on PATH: ngspice 45, xschem, Magic, Verilator, Icarus
 Verilog, Python 3 with numpy, scipy and scikit-rf, the sky130A PDK under `PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
 off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics into build/xschem, builds the d_cosim library of betal_cal with `ngspice vlnggen` and writes the seeded source noise |
+| `make` | netlists the leaf schematics into build/xschem, draws the core into build/layout/betal_core.gds with Magic, extracts it into build/extraction, builds the d_cosim library of betal_cal with `ngspice vlnggen` and writes the seeded source noise |
 | `make demo` | calibrates the whole circuit at the typical corner and prints the result |
 | `make test` | the pytest suite of the measurement code |
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
-| `make plots` | installs matplotlib and draws the committed plots from filter bench runs |
+| `make plots` | installs matplotlib and draws the committed plots: the filter response from filter bench runs on the extracted core, and the core layout rendered by KLayout |
 
 `.ci/run` installs the Python packages and calls `make check`. To work on one bench at one
 corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
@@ -115,10 +121,18 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23 11:43 to 12:01 UTC, commit 437afb4 | 18.3 minutes (build, 50 tests, `signoff run`) |
-| `signoff run signoff/betal.toml` of the results above, 8 cores | 20.5 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 00:39 to 01:11 UTC, commit e4d3df9 | 32.3 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
+| the same on commit 826f192, with the carrier and no-reference rows moved ahead of the mismatch row, 01:13 to 01:48 UTC | 34.6 minutes |
+| `signoff run signoff/betal.toml` of the results above, 8 cores, workspace | 33 minutes |
+| cal bench at tt on the extracted core, one thread, nothing else running, commit 8353973 | 10.3 minutes (13.3 beside seven other runs) |
 
-The clean-clone run gave the same figures as the table above.
+Both clean-clone runs ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed)
+and SIGNOFF PASS for signoff/core.toml, with the same figures as the table above. Of the 204 CPU
+minutes of the first, the 15 cal runs take about 160. In that run the mismatch samples started at
+10 minutes and the carrier and no-reference cal runs, queued after them, at 20 minutes, ending
+the run at 31. Queued ahead of the samples instead, they left the last two samples waiting for a
+free worker until 18 and 23 minutes, so the row order of e4d3df9 is kept. The configuration,
+circuit and benches of this commit are those of e4d3df9.
 
 ## Layout of the repository
 
@@ -126,9 +140,10 @@ The clean-clone run gave the same figures as the table above.
 |---|---|
 | xschem/ | leaf schematics: gm, gyrator, qcell, calcell, dac, bias, sense, div2 |
 | spice/ | betal_core, betal_top and the co-simulation level betal |
+| layout/ | Magic Tcl: betal_core.tcl places and wires the core, one file draws each block, extract_core.tcl extracts it |
 | rtl/ | betal_cal.sv |
 | bench/ | ngspice testbenches, the d_cosim wrapper, the RTL testbench and reset test |
-| betal/ | Python: scikit-rf measurements of the filter bench, the seeded source noise |
+| betal/ | Python: scikit-rf measurements of the filter bench, the seeded source noise, the finger merge of the extracted core, the plots |
 | signoff/ | locked limits, betal.toml and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | design review, design notes |
