@@ -96,7 +96,7 @@ proc draw_qcell {} {
     set groups {
         d2 4 dump 4 xmu2 d2
         p1 2 pair 2 xmt1 g1
-        pf 1 pair 1 xmt  vbp
+        pf 2 pair 2 xmt  vbp
         p2 4 pair 4 xmt2 g2
         p0 1 pair 1 xmt0 g0
         d1 2 dump 2 xmu1 d1
@@ -104,7 +104,7 @@ proc draw_qcell {} {
     }
 
     # tail gate risers sit on logic ring sides, clear of the logic's own stubs
-    array set tailstub {xmu2 2.15 xmt1 14.98 xmt 21.3 xmt2 27.62 xmt0 39.4 xmu1 44.14 xmu0 52.245}
+    array set tailstub {xmu2 2.15 xmt1 14.98 xmt 21.3 xmt2 30.5 xmt0 42.56 xmu1 47.3 xmu0 54.965}
 
     set tankp {}
     set tankn {}
@@ -267,7 +267,7 @@ proc draw_qcell {} {
     lappend pins(vbp) $xvbp
 
     # supply spines through the gaps of the tail and logic rows
-    set xvdd 31.0
+    set xvdd 51.0
     qcell_vwire metal1 $xvdd [expr {$yt + 1.0}] $yport 0.115
     qcell_via1 $xvdd [expr {$yt + 1.0}]
     qcell_via1 $xvdd $yc2(vdd)

@@ -15,7 +15,7 @@ C {iopin.sym} 540 -300 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=gp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=tankp}
-T {about 0.58 pF, seven times the gate load} -40 45 0 0 0.2 0.2 {}
+T {about 0.58 pF, six times the gate load} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=gn}
 C {lab_pin.sym} 300 30 0 1 {name=l4 lab=tankn}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 900 -30 0 1 {name=l8 lab=gn}
 C {lab_pin.sym} 900 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=vss}
 T {same as RP} 860 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MT W=5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MT W=10 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,8 +38,8 @@ C {lab_pin.sym} 320 170 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 230 0 1 {name=l14 lab=src}
 C {lab_pin.sym} 280 200 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 320 200 0 1 {name=l16 lab=vdd}
-T {always-on unit, 5/16 of the DAC diode} 260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MX W=2.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {always-on part, two units, 10/16 of the DAC diode} 260 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MX W=5 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 620 230 0 1 {name=l18 lab=tankp}
 C {lab_pin.sym} 580 200 0 0 {name=l19 lab=gn}
 C {lab_pin.sym} 620 200 0 1 {name=l20 lab=src}
 T {L=0.5 keeps gm tracking M1} 560 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MY W=2.5 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MY W=5 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
