@@ -52,7 +52,7 @@ cln outn 0 200f
 save done cal_fail outp outn vdd vdd#branch xdut.div_clk xdut.dac4 xdut.dac3 xdut.dac2 xdut.dac1 xdut.dac0
 
 * The logic's A devices would make ngspice cut trtol from 7 to 1 for the whole circuit. We keep
-* the default of the startup bench, which gives d, and the run takes a fifth less time.
+* the default of the startup bench, which gives d, and the run takes about 15 % less time.
 set xtrtol=7
 tran 20p 2.65u
 let supply = v(vdd)[0]

@@ -387,11 +387,12 @@ The core is drawn by layout/betal_core.tcl, which sources one Magic Tcl file for
 axis with their tank risers on the calibration cell's tank ports, the tank capacitor halves
 between them, the Q cell above, the calibration cell and the DAC below, and bias and supply rails
 in a channel on each side, joined under the DAC. Each block was first brought to DRC clean and
-LVS matched on its own. On commit 2ee3d7c ``signoff run signoff/core.toml`` gave SIGNOFF PASS:
-DRC clean in Magic and KLayout, LVS matched, the Q-cell cross-wire fault caught by LVS, and
-core_bandwidth 81.9 to 105.3 MHz at the four corners; the area figure is 53,899 um^2. The
-figures below come from the ``signoff run signoff/betal.toml`` of that commit (23:52 to 00:25
-UTC) unless an entry names another run.
+LVS matched on its own. In the clean-clone CI run of commit c2f2af6 (2026-12-24 03:38 to 04:07
+UTC) ``signoff run signoff/core.toml`` gave SIGNOFF PASS: DRC clean in Magic and KLayout, LVS
+matched, the Q-cell cross-wire fault caught by LVS, and core_bandwidth 72.5 to 96.8 MHz at the
+four corners; the area figure is 53,899 um^2. Entries that name no run were measured in the
+workspace ``signoff run signoff/betal.toml`` of 2026-12-23 23:52 to 00:25 UTC, on the drawn core
+before the Q cell's always-on part went to two units (a version whose commits were not kept).
 
 Tank load from the wiring
    The drawn core adds about 143 fF to each tank node, 30 fF of it to ground, 29 fF to the Q
@@ -409,18 +410,28 @@ Calibration cell wiring on the amplitude loop
    then 34 to 51 mV at tt and 22.7 to 67.9 mV over the corners (still listed as cal_swing).
 
 Design offset on the drawn core
-   On the drawn core the startup bench gives offsets from -3.68 % (ss_cold, code 31) to -1.95 %
+   On the drawn core the startup bench gives offsets from -3.59 % (ss_cold, code 31) to -1.89 %
    (ss_hot, code 31), flat over codes at each corner, against -2.1 to +0.2 % on the schematic.
-   d is the middle of that range, -2.8 %, as it was the middle of the schematic's, which puts
-   TARGET at 143. Every code and corner then lies within 0.88 % of d, and the centre after
-   calibration is within 1.04 % at every corner and 1.93 % over the 8 samples.
+   d is the middle of that range, -2.75 %, as it was the middle of the schematic's, which puts
+   TARGET at 143. Every code and corner then lies within 0.86 % of d, and the centre after
+   calibration is within 1.87 % at every corner and 0.81 % over the 8 samples (CI run of commit
+   c2f2af6). Before the Q-cell change below the range was -3.68 to -1.95 % and d was -2.8 %,
+   with the same TARGET.
 
-Bandwidth at ff_hot after the second cut (open)
-   With the second cut of the calibration cell Q0 at tt fell from 6.9 to 5.9 and the bandwidth
-   rose from 80.0 to 100.6 MHz at tt and to 121.0 MHz at ff_hot, against 120. The couplings of
-   the tank to the cell's nodes are small (6.5 fF to each preamp input beside its own capacitor,
-   under 0.8 fF to the detector gates), so where the loss enters is not yet found. Attempt 1, the
-   Q cell's fixed tail at 6 um in a scratch netlist, gave 120.07 MHz.
+Bandwidth at ff_hot on the drawn core
+   With the second cut of the calibration cell the bandwidth reached 100.6 MHz at tt and
+   121.0 MHz at ff_hot, against 120. The filter bench at tt shows why. The schematic core trims
+   at code 6 with r = 0.45 at Q code 4, while the drawn core, with its wiring on the tank, trims
+   at code 16 with r = 0.35 and Q = 9.1. Every tank loss grows with the DAC current, and the Q
+   cell's pairs, on the same current, gain less transconductance than that, so each unit
+   cancels a smaller share of the loss at the higher code. Attempt 1, the always-on tail at
+   6 um in a scratch netlist, gave 120.07 MHz. Attempt 2 makes the always-on part two units
+   (tail 10 um, pairs 5 um), which gives 72.5 to 111.9 MHz over the five corners and Q = 10.1 at
+   tt. Four units came closer to the plan's Q of 14 at tt (12.9, scratch netlist), but they
+   trimmed ss_hot at code 22, where M10 under M4 (the X source's diode) keeps only 153 mV, and
+   moved the offsets so that ss_hot missed the offset row at 1.01 %. With two units the drawn
+   core also trims ss_hot at 22, one code above the scratch netlist because of the added unit's
+   wiring, and M10 keeps 153.1 mV there (CI run of commit c2f2af6).
 
 Supply rejection on the extracted core (open)
    The worst of 30 mismatch samples at tt is 25.7 dB (9 under 30 dB), against 40 dB on the
@@ -430,8 +441,9 @@ Supply rejection on the extracted core (open)
    sources see the supply on their gates. Attempt 2, 1 pF from vbp to vdd in a scratch netlist,
    gave 29.1 dB (3 samples under 30 dB). Attempt 3, 1 pF more from vbcasp to vdd, gave 24.5 dB,
    so the cascode gate's coupling to vss was offsetting part of it. Both ran at tt with 30
-   samples during the CI run of commit e4d3df9. The path needs a balance of the bias lines'
-   references that is not yet worked out.
+   samples beside a clean-clone CI run. The path needs a balance of the bias lines' references
+   that is not yet worked out. With the Q cell's two always-on units the worst sample is 26.1 dB
+   and 3 samples are under 30 dB (CI run of commit c2f2af6).
 
 Kick capacitor diluted by the drawn steering gate
    The steering gate carries 70 fF of wiring in the drawn cell, so the 5 x 5 um kick capacitor no
@@ -445,10 +457,11 @@ Fingers extracted as separate transistors
    (betal/merge_core.py, from the core script's flat extraction) writes parallel fingers as one
    instance of one finger with m copies, and mult = m so that the kit's mismatch term sees the
    whole device. At the four corners the filter bench gives the same trim, gain and bandwidth as
-   on signoff's own extraction to four digits, and the cal bench at tt takes 10.3 minutes on one
-   thread with nothing else running (23:21 to 23:31 UTC, commit 8353973) and up to 13.3 minutes
-   beside seven other runs in the full ``signoff run``. Writing them instead as one device of nf fingers moved the trim by up to three codes,
-   since the junction areas then enter the model in another way.
+   on signoff's own extraction to four digits. The cal bench at tt then took 10.3 minutes on one
+   thread with nothing else running (2026-12-23 23:21 to 23:31 UTC). With trtol kept at 7 (see
+   CI time below) it takes 9.6 minutes on one thread beside one other run (commit c2f2af6,
+   2026-12-24 04:17 to 04:27 UTC) and 9.7 minutes beside seven other runs in CI. Writing the fingers instead as one device of nf fingers moved
+   the trim by up to three codes, since the junction areas then enter the model in another way.
 
 Headroom probed through the extracted core
    signoff rewrites device probes under the instance xcore for the extracted netlist, so the
@@ -477,14 +490,22 @@ Serpentine resistors extract short
    A 0.35 um serpentine extracts about 4.16 um shorter than its segments, less 0.13 um per bend.
    Every long resistor is now drawn as straight segments joined in metal1, which LVS merges.
 
-CI time over the plan (open)
-   The clean-clone CI run of commit e4d3df9 took 32.3 minutes on 8 cores against 30, with 204
-   CPU minutes of which the 15 cal runs take about 160. The mismatch samples started at 10
+CI time over the plan
+   The first clean-clone CI run of the drawn core took 32.3 minutes on 8 cores against 30, with
+   204 CPU minutes of which the 15 cal runs took about 160. The mismatch samples started at 10
    minutes, as the first cal runs ended, and the carrier and no-reference cal runs, queued after
    them, started at 20 minutes and ran alone for the last 7. With those two rows ahead of the
-   mismatch row (commit 826f192) the run took 34.6 minutes, since the last two samples then
-   waited for a free worker until 18 and 23 minutes, so the earlier order is kept. The cal runs
-   alone need two rounds of 8 workers at about 12.5 minutes each beside the others.
+   mismatch row the run took 34.6 minutes, since the last two samples then waited for a free
+   worker until 18 and 23 minutes, so the earlier order is kept. The cal runs were slow because
+   ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE A devices are present (the
+   logic's d_cosim instance and its bridges). With ``set xtrtol=7`` the cal bench keeps the
+   default step control of the startup bench, which gives d. Two runs of the cal bench at tt on
+   commit c2f2af6, side by side on one thread each with signoff's own ngspice set-up, took 164k
+   time points and 9.6 minutes at trtol 7 against 198k and 11.3 minutes at trtol 1. Both ended
+   on code 16, and the ring read 908.8 and 914.7 MHz against 911.3 MHz from the filter bench's
+   AC peak at that code. The CI run of commit c2f2af6 took 28.5 minutes, with 183 CPU minutes,
+   134 of them in the 15 cal runs (8.5 to 10.4 minutes each beside the others, the
+   no-reference run 6.7).
 
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both

@@ -38,7 +38,9 @@ the same day, 16:30 to 17:45 UTC.
      - The gm1 loss is made the largest loss and the input pair is moved to L = 0.35 um, so the
        Q cell tracks most of the loss. Over the four corners Q0 is 5.5 to 7.0, r is 0.37 to 0.46
        at code 4 and 0.59 to 0.72 at code 7, Q at code 4 is 9.4 to 12.8 and the bandwidth 72 to
-       98 MHz.
+       98 MHz. The drawn core trims about ten codes higher, so the Q cell's always-on part is two
+       units there. Q at code 4 is then 8.2 to 12.7 and the bandwidth 72.5 to 111.9 MHz over the
+       five corners (CI run of commit c2f2af6).
      - filter bench (``q0``, ``r_nominal``, ``r_max`` beside gain, bandwidth and S11), every
        corner; step bench at codes 0, 16 and 31 with 10 mismatch samples
    * - 3
@@ -92,8 +94,9 @@ the same day, 16:30 to 17:45 UTC.
        near 16.
      - serious
      - One attempt: C_X doubled, X fed from its own long-device mirror with no cascode, G_x 7.6
-       with Q0 at least 6.3. The noise figure is 34.0 dB at tt. The two M1 devices are 66 % of
-       the output noise, so the 15 dB stretch row stays listed with that analysis.
+       with Q0 at least 6.3. The noise figure is 34.0 dB at tt on the schematic and 33.7 dB on
+       the drawn core (CI run of commit c2f2af6). The two M1 devices are 66 % of the output
+       noise, so the 15 dB stretch row stays listed with that analysis.
      - noise bench (``g_x``, ``noise_share1_pct`` to ``noise_share3_pct`` beside ``nf_db``);
        filter bench ``q0`` at every corner; step bench at Q code 7 with 10 samples
    * - 10
@@ -102,12 +105,12 @@ the same day, 16:30 to 17:45 UTC.
      - serious
      - A regulated calibration cell holds 21 to 30 mV a side and switches in, in filter mode,
        the capacitance its pair adds when on. TARGET comes from d and h in the RTL, d being
-       the middle of the offsets over codes and corners: -1 % on the schematic, -2.8 % on the
+       the middle of the offsets over codes and corners: -1 % on the schematic, -2.75 % on the
        drawn core. A resistor-tailed preamp ahead of the amplitude detectors lets the swing
        rise with temperature as the offset at zero swing asks. On the drawn core the offset lies
-       within 0.88 % of d at every corner and code, and the centre after calibration within
-       1.04 % (``signoff run`` of commit 2ee3d7c, 23:52 to 00:25 UTC). The swing runs 22.7 to
-       67.9 mV a side against the plan's 20 to 40 mV (listed).
+       within 0.86 % of d at every corner and code, and the centre after calibration within
+       1.87 % (clean-clone CI run of commit c2f2af6, 03:38 to 04:07 UTC). The swing runs 22.7 to
+       67.8 mV a side against the plan's 20 to 40 mV (listed).
      - startup bench ``offset_error_pct`` (project row ``offset_error``) at every corner; cal
        bench at every corner and over 8 samples
    * - 11
@@ -131,8 +134,8 @@ the same day, 16:30 to 17:45 UTC.
      - Q-cell pairs AC-coupled and biased at vss, vcm at 0.09 V, the input tail steered at the
        tail, PMOS cascodes in wells on their own sources, and the tank level made from an M2
        replica's Vgs (0.35 to 0.48 V over the corners). At the codes the drawn core trims to,
-       the sense loads at 4.5 um, the least headroom is 159.4 mV (ss_hot, filter mode) in the
-       ``signoff run`` of commit 2ee3d7c.
+       the sense loads at 4.5 um, the least headroom is 153.1 mV (ss_hot, calibration, M10 under
+       the X source's diode at code 22) in the CI run of commit c2f2af6.
      - headroom bench ``headroom_mv`` (project row ``headroom``) at every corner and crossing,
        in filter mode and once the calibration loop has settled
    * - 14
@@ -147,7 +150,7 @@ the same day, 16:30 to 17:45 UTC.
      - moderate
      - Project row ``centre_mismatch``: the cal bench over 8 fixed-seed samples at tt. Sample 2
        lost its oscillation until the amplitude detectors got a preamp; on the drawn core all 8
-       samples end within 1.93 % (``signoff run`` of commit 2ee3d7c).
+       samples end within 0.81 % (CI run of commit c2f2af6).
      - that row
    * - 16
      - The gain, compression and noise budgets of the revision did not agree.

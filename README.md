@@ -25,47 +25,51 @@ q_code[2:0], div_clk
 
 The core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC) is drawn in Magic and
 every bench simulates its capacitance extraction; the input transconductor, bias, sense and
-dividers are still schematic. The figures come from `signoff run signoff/betal.toml` in the
-workspace on commit 2ee3d7c, 2026-12-23 23:52 to 2026-12-24 00:25 UTC, at the four locked
-corners, tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V,
--40 C), and at the project corner ff_hot (ff, 1.62 V, 85 C, passives high). The CI run of this
-commit repeats every row at every corner.
+dividers are still schematic. The figures come from the clean-clone CI run of commit c2f2af6
+(`bash .ci/run`, 2026-12-24 03:38 to 04:07 UTC), at the four locked corners, tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), and at the project
+corner ff_hot (ff, 1.62 V, 85 C, passives high).
 
 | Row | Limit | Result (worst) | Source | Status |
 |---|---|---|---|---|
-| Centre after calibration, tt | at most 4 % | 0.12 % | extracted core | met |
-| Centre after calibration, every corner | at most 4 % | 1.04 % (ff_hot) | extracted core | met |
-| Centre over 8 mismatch samples, tt | at most 4 % | 1.93 % (sample 6) | extracted core | met |
+| Centre after calibration, tt | at most 4 % | 0.68 % | extracted core | met |
+| Centre after calibration, every corner | at most 4 % | 1.87 % (ff_hot) | extracted core | met |
+| Centre over 8 mismatch samples, tt | at most 4 % | 0.81 % (sample 4) | extracted core | met |
 | Calibration time after reset | at most 2.5 us | 2.35 us | extracted core | met |
-| Power in filter mode, tt | at most 20 mW | 2.01 mW | extracted core | met |
-| Gain at centre | at least 6 dB | 9.5 dB (ff_hot) | extracted core | met |
-| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 81.9 to 121.0 MHz (ff_hot) | extracted core | missed at ff_hot, listed |
+| Power in filter mode, tt | at most 20 mW | 2.03 mW | extracted core | met |
+| Gain at centre | at least 6 dB | 10.2 dB (ff_hot) | extracted core | met |
+| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 72.5 to 111.9 MHz (ss_cold, ff_hot) | extracted core | met |
 | S11 at 915 MHz | at most -10 dB | -21.6 dB (ff_cold) | extracted core | met |
-| Supply rejection, 30 samples | at least 30 dB | 25.7 dB (tt, sample 18) | extracted core | missed, listed |
-| Step decay, Q code 7, 10 samples | at most 0.5 | 0.063 (ss_hot) | extracted core | met |
-| Start-up of the calibration oscillation | at most 150 ns | 21.9 ns (ff_hot) | extracted core | met |
-| Offset from d = -2.8 %, codes 0, 16, 31 | at most 1 % (project row) | 0.88 % (ss_cold) | extracted core | met |
-| Headroom, filter mode and calibration | at least 150 mV (project row) | 159.4 mV (ss_hot) | schematic core at the extracted core's trim code | met |
-| Centre with a -30 dBm carrier, tt | at most 4 % | 0.84 % | extracted core | met |
+| Supply rejection, 30 samples | at least 30 dB | 26.1 dB (tt, sample 21) | extracted core | missed, listed |
+| Step decay, Q code 7, 10 samples | at most 0.5 | 0.10 (ss_cold) | extracted core | met |
+| Start-up of the calibration oscillation | at most 150 ns | 17.4 ns (ff_hot) | extracted core | met |
+| Offset from d = -2.75 %, codes 0, 16, 31 | at most 1 % (project row) | 0.86 % (ss_hot) | extracted core | met |
+| Headroom, filter mode and calibration | at least 150 mV (project row) | 153.1 mV (ss_hot) | schematic core at the extracted core's trim code | met |
+| Centre with a -30 dBm carrier, tt | at most 4 % | 0.19 % | extracted core | met |
 | No reference current, tt | ends by 2.5 us with cal_fail | 2.35 us, cal_fail high | extracted core | met |
-| Noise figure (stretch) | at most 15 dB | 33.6 dB | extracted core | missed, listed |
-| Input P1dB (stretch) | at least -30 dBm | -24.6 dBm | extracted core | met |
-| Core bandwidth, signoff/core.toml | 30 to 120 MHz | 105.3 MHz (ff_cold) | extracted core | met |
+| Noise figure (stretch) | at most 15 dB | 33.7 dB | extracted core | missed, listed |
+| Input P1dB (stretch) | at least -30 dBm | -25.8 dBm | extracted core | met |
+| Core bandwidth, signoff/core.toml | 30 to 120 MHz | 72.5 to 96.8 MHz (ss_cold, ff_cold) | extracted core | met |
 | Model against transistors; slack and routing of the logic | | | | not built, listed |
 
-`signoff run signoff/core.toml` (the core drawn, every other block schematic) on commit 2ee3d7c
-gave SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen, the planted Q-cell
-wiring slip caught, and core_bandwidth 81.9 to 105.3 MHz at the four locked corners. Its area
-figure is 53,899 um^2. doc/core_layout.png shows the core and doc/filter_response.png the filter
-response at the four corners on the extracted core, both from `make plots`.
+In the same run `signoff run signoff/core.toml` (the core drawn, every other block schematic) gave
+SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen and the planted Q-cell wiring
+slip caught. Its area figure is 53,899 um^2. Both planted faults of signoff/betal.toml were
+caught: the uncrossed Q cell takes the bandwidth to 204 to 244 MHz, and the inverted count
+compare fails 19 checks of the logic bench. doc/core_layout.png shows the core and
+doc/filter_response.png the filter response at the four corners on the extracted core, both from
+`make plots`.
 
 The calibration oscillation is held by a regulated calibration cell whose amplitude detectors sit
-behind a preamp, and TARGET is computed in betal_cal from the design offset d = -2.8 %, the middle
-of the offsets the startup bench gives on the drawn core over codes and corners, and half a
+behind a preamp, and TARGET is computed in betal_cal from the design offset d = -2.75 %, the
+middle of the offsets the startup bench gives on the drawn core over codes and corners, and half a
 mid-range LSB. The headroom bench prints the headroom in each mode and the device that sets it,
-and the cal bench prints the div_clk period spread inside each counting window (at most 0.78 % at
-the corners and 1.21 % over the 8 samples, in window 2). The crossings of the corners were run
-once on the schematic and are recorded in doc/design_notes.rst.
+and the cal bench prints the div_clk period spread inside each counting window. In the CI run of
+c2f2af6 it is at most 0.77 % at the corners, 1.15 % with the carrier and 1.50 % over the 8
+samples. The largest spreads are in window 2 after a step of eight codes, where the period
+moves by about 1 % early in the window and settles while the count is far from TARGET (sample 4:
+123.6 half-cycles against 143). The crossings of the corners were run once on the schematic and
+are recorded in doc/design_notes.rst.
 
 ## Ports
 
@@ -95,7 +99,7 @@ div_clk output feeds the logic.
 | done | 1 | cal_en and mute low, q = q_code, done high |
 | total | 118 (2.36 us) | |
 
-TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -2.8 % (the design offset
+TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -2.75 % (the design offset
 of the calibration oscillation) and h = 0.73 % (half the step from code 16 to 17). The start step is
 12 cycles and mute rises 6 cycles before the first window, so the sequence takes 118 cycles.
 
@@ -121,18 +125,14 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 00:39 to 01:11 UTC, commit e4d3df9 | 32.3 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
-| the same on commit 826f192, with the carrier and no-reference rows moved ahead of the mismatch row, 01:13 to 01:48 UTC | 34.6 minutes |
-| `signoff run signoff/betal.toml` of the results above, 8 cores, workspace | 33 minutes |
-| cal bench at tt on the extracted core, one thread, nothing else running, commit 8353973 | 10.3 minutes (13.3 beside seven other runs) |
+| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 03:38 to 04:07 UTC, commit c2f2af6 | 28.5 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
+| cal bench at tt on the extracted core in that run, beside seven other runs | 9.7 minutes |
+| cal bench at tt on the extracted core, one thread, beside one other run, commit c2f2af6, 04:17 to 04:27 UTC | 9.6 minutes |
 
-Both clean-clone runs ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed)
-and SIGNOFF PASS for signoff/core.toml, with the same figures as the table above. Of the 204 CPU
-minutes of the first, the 15 cal runs take about 160. In that run the mismatch samples started at
-10 minutes and the carrier and no-reference cal runs, queued after them, at 20 minutes, ending
-the run at 31. Queued ahead of the samples instead, they left the last two samples waiting for a
-free worker until 18 and 23 minutes, so the row order of e4d3df9 is kept. The configuration,
-circuit and benches of this commit are those of e4d3df9.
+The CI run ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed) and SIGNOFF
+PASS for signoff/core.toml. Of its 183 CPU minutes the 15 cal runs take 134. The cal bench sets
+ngspice's xtrtol to 7, since the XSPICE logic would otherwise cut trtol to 1 for the whole
+circuit, and it runs about 15 % faster for it (design notes, CI time).
 
 ## Layout of the repository
 
