@@ -5,6 +5,9 @@ betal cal: reset, calibrate, then ring the filter with an input step
 .include build/bench/source_noise.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU factors this circuit in less time than Sparse 1.3, on the same time points
+.option klu
+
 .model betal_logic d_cosim(simulation="$ROOT/build/cosim/betal_cosim.so" delay=10p)
 .model betal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model betal_dac dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
@@ -52,7 +55,7 @@ cln outn 0 200f
 save done cal_fail outp outn vdd vdd#branch xdut.div_clk xdut.dac4 xdut.dac3 xdut.dac2 xdut.dac1 xdut.dac0
 
 * The logic's A devices would make ngspice cut trtol from 7 to 1 for the whole circuit. We keep
-* the default of the startup bench, which gives d, and the run takes about 15 % less time.
+* the default of the startup bench, which gives d.
 set xtrtol=7
 tran 20p 2.65u
 let supply = v(vdd)[0]

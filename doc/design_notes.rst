@@ -505,7 +505,11 @@ CI time over the plan
    on code 16, and the ring read 908.8 and 914.7 MHz against 911.3 MHz from the filter bench's
    AC peak at that code. The CI run of commit c2f2af6 took 28.5 minutes, with 183 CPU minutes,
    134 of them in the 15 cal runs (8.5 to 10.4 minutes each beside the others, the
-   no-reference run 6.7).
+   no-reference run 6.7). The same configuration took 31.1 minutes in the CI run of commit
+   d8ea2da, with every run about 9 % slower, so the margin was not enough. The cal bench now
+   also sets ``.option klu``. At tt on one thread KLU took 7.8 minutes against 9.6 with Sparse
+   1.3, on the same 163,772 time points and with the same ring reading and DAC code (commit
+   d8ea2da, 05:05 to 05:13 UTC).
 
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both
