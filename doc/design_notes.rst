@@ -509,7 +509,9 @@ CI time over the plan
    d8ea2da, with every run about 9 % slower, so the margin was not enough. The cal bench now
    also sets ``.option klu``. At tt on one thread KLU took 7.8 minutes against 9.6 with Sparse
    1.3, on the same 163,772 time points and with the same ring reading and DAC code (commit
-   d8ea2da, 05:05 to 05:13 UTC).
+   d8ea2da, 05:05 to 05:13 UTC). The CI run of commit b5a5898, the first with KLU, took 25.8
+   minutes with 170 CPU minutes, 120 of them in the cal runs (7.8 to 8.7 minutes each), and gave
+   the same figure for every row as the run of c2f2af6.
 
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both

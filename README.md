@@ -25,10 +25,11 @@ q_code[2:0], div_clk
 
 The core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC) is drawn in Magic and
 every bench simulates its capacitance extraction; the input transconductor, bias, sense and
-dividers are still schematic. The figures come from the clean-clone CI run of commit c2f2af6
-(`bash .ci/run`, 2026-12-24 03:38 to 04:07 UTC), at the four locked corners, tt (1.80 V, 27 C),
+dividers are still schematic. The figures come from the clean-clone CI run of commit b5a5898
+(`bash .ci/run`, 2026-12-24 05:15 to 05:41 UTC), at the four locked corners, tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), and at the project
-corner ff_hot (ff, 1.62 V, 85 C, passives high).
+corner ff_hot (ff, 1.62 V, 85 C, passives high). The CI run of commit c2f2af6, before the cal
+bench moved to KLU, gave the same figure for every row.
 
 | Row | Limit | Result (worst) | Source | Status |
 |---|---|---|---|---|
@@ -65,7 +66,7 @@ behind a preamp, and TARGET is computed in betal_cal from the design offset d = 
 middle of the offsets the startup bench gives on the drawn core over codes and corners, and half a
 mid-range LSB. The headroom bench prints the headroom in each mode and the device that sets it,
 and the cal bench prints the div_clk period spread inside each counting window. In the CI run of
-c2f2af6 it is at most 0.77 % at the corners, 1.15 % with the carrier and 1.50 % over the 8
+b5a5898 it is at most 0.77 % at the corners, 1.15 % with the carrier and 1.50 % over the 8
 samples. The largest spreads are in window 2 after a step of eight codes, where the period
 moves by about 1 % early in the window and settles while the count is far from TARGET (sample 4:
 123.6 half-cycles against 143). The crossings of the corners were run once on the schematic and
@@ -125,14 +126,16 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 03:38 to 04:07 UTC, commit c2f2af6 | 28.5 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
-| cal bench at tt on the extracted core in that run, beside seven other runs | 9.7 minutes |
-| cal bench at tt on the extracted core, one thread, beside one other run, commit c2f2af6, 04:17 to 04:27 UTC | 9.6 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 05:15 to 05:41 UTC, commit b5a5898 | 25.8 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
+| cal bench at tt on the extracted core in that run, beside seven other runs | 8.5 minutes |
+| cal bench at tt on the extracted core, one thread, beside one other run, the bench of b5a5898 on commit d8ea2da, 05:05 to 05:13 UTC | 7.8 minutes |
+| `bash .ci/run` as above on commit c2f2af6 (03:38 to 04:07 UTC) and on d8ea2da (04:33 to 05:04 UTC), both before the cal bench moved to KLU | 28.5 and 31.1 minutes |
 
-The CI run ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed) and SIGNOFF
-PASS for signoff/core.toml. Of its 183 CPU minutes the 15 cal runs take 134. The cal bench sets
-ngspice's xtrtol to 7, since the XSPICE logic would otherwise cut trtol to 1 for the whole
-circuit, and it runs about 15 % faster for it (design notes, CI time).
+The CI runs ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed) and SIGNOFF
+PASS for signoff/core.toml. Of the 170 CPU minutes of the run of b5a5898 the 15 cal runs take
+120. The cal bench sets ngspice's xtrtol to 7, since the XSPICE logic would otherwise cut trtol to
+1 for the whole circuit, and it factors the matrix with KLU. Both keep the result at tt and save
+about 30 % of the run (design notes, CI time).
 
 ## Layout of the repository
 
