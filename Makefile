@@ -68,18 +68,21 @@ build/bench/source_noise.spice: betal/source_noise.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m betal.source_noise > $@
 
-# Every committed PNG comes from here. The filter bench runs at the four locked corners with the
-# core drawn and extracted, and KLayout draws the core (PYTHON_EXE is the Python with its module).
+# Every committed PNG comes from here. The filter bench runs at the four locked corners and the
+# cal bench at tt, with the core drawn and extracted, and KLayout draws the core (PYTHON_EXE is
+# the Python with its module).
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold
 FILTER_RUNS := build/signoff/betal.sim.filter/spec/filter
+CAL_RUN := build/signoff/betal.sim.cal/spec/cal/tt
 
 plots: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	@# the plot needs the runs, not the rows' verdict; betal.plots fails on a corner with no run
+	@# the plots need the runs, not the rows' verdict; betal.plots fails on a run that is missing
 	-signoff sim signoff/betal.toml filter
+	-signoff sim signoff/betal.toml cal --corner tt --samples 0
 	$(PYTHON) -m betal.plots --filter-runs $(FILTER_RUNS) --corners $(PLOT_CORNERS) \
-		--filter-png doc/filter_response.png \
-		--note "filter bench, Q code 4 at the trim code, core extracted, $$(git rev-parse --short HEAD)"
+		--filter-png doc/filter_response.png --cal-run $(CAL_RUN) --cal-png doc/calibration_run.png \
+		--note "core extracted, $$(git rev-parse --short HEAD)"
 	$(PYTHON_EXE) -m betal.layout_plot build/layout/betal_core.gds doc/core_layout.png
 
 # The startup bench judges the calibration offset against the same d that sets TARGET

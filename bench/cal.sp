@@ -53,6 +53,7 @@ cln outn 0 200f
 
 .control
 save done cal_fail outp outn vdd vdd#branch xdut.div_clk xdut.dac4 xdut.dac3 xdut.dac2 xdut.dac1 xdut.dac0
+save xdut.cal_en xdut.mute
 
 * The logic's A devices would make ngspice cut trtol from 7 to 1 for the whole circuit. We keep
 * the default of the startup bench, which gives d.
@@ -102,6 +103,17 @@ set wr_singlescale
 set wr_vecnames
 let div = v(xdut.div_clk)
 wrdata div_clk.txt div
+
+* the calibration run for the datasheet plot
+let dac4 = v(xdut.dac4)
+let dac3 = v(xdut.dac3)
+let dac2 = v(xdut.dac2)
+let dac1 = v(xdut.dac1)
+let dac0 = v(xdut.dac0)
+let cal_en = v(xdut.cal_en)
+let mute = v(xdut.mute)
+let done_pin = v(done)
+wrdata cal_run.txt dac4 dac3 dac2 dac1 dac0 cal_en mute done_pin ring
 echo "cal_fail = $&cal_fail_flag"
 .endc
 .end

@@ -4,6 +4,7 @@ import argparse
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -11,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from betal.measure import Z0_DIFFERENTIAL, magnitude_db, read_wrdata  # noqa: E402
 
 NOMINAL_Q_CODE = 4
+CLK_PERIOD_S = 20e-9
+CLK_FALL_S = 20e-9
 
 
 def filter_response(run_folders, output, note):
@@ -36,16 +39,55 @@ def filter_response(run_folders, output, note):
     figure.savefig(output, dpi=90, metadata={"Software": "make plots (betal.plots)"})
 
 
+def calibration_run(run_folder, output, note):
+    """DAC code, tank voltage and the sequence pins of one cal bench run against time."""
+    time, vectors = read_wrdata(Path(run_folder) / "cal_run.txt", scale="time")
+    supply = max(vectors["cal_en"].max(), vectors["done_pin"].max())
+    if supply <= 0:
+        raise ValueError(f"{run_folder}: cal_en and done never rise")
+
+    # The bits are buffered separately and cross mid-supply a few picoseconds apart, so the code
+    # is read at each falling clk edge, half a cycle after the logic moves it.
+    sample_times = np.arange(CLK_FALL_S, time[-1], CLK_PERIOD_S)
+    code = np.zeros(len(sample_times), dtype=int)
+    for bit in range(5):
+        level = np.interp(sample_times, time, vectors[f"dac{bit}"])
+        code += (level > supply / 2).astype(int) << bit
+    microseconds = time * 1e6
+
+    figure, (code_axis, tank_axis, pin_axis) = plt.subplots(
+        3, 1, figsize=(6, 6), sharex=True, gridspec_kw={"height_ratios": [2, 2, 1]})
+    code_axis.step(sample_times * 1e6, code, where="post")
+    code_axis.set_ylabel("DAC code")
+    code_axis.set_ylim(-1, 32)
+    code_axis.grid(True, linewidth=0.3)
+    code_axis.set_title(note, fontsize=8)
+    tank_axis.plot(microseconds, vectors["ring"] * 1e3, linewidth=0.3)
+    tank_axis.set_ylabel("outp - outn (mV)")
+    tank_axis.grid(True, linewidth=0.3)
+    pins = ["cal_en", "mute", "done_pin"]
+    for offset, name in enumerate(pins):
+        pin_axis.plot(microseconds, vectors[name] / supply * 0.8 + offset)
+    pin_axis.set_yticks([offset + 0.4 for offset in range(len(pins))])
+    pin_axis.set_yticklabels([name.replace("_pin", "") for name in pins])
+    pin_axis.set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90, metadata={"Software": "make plots (betal.plots)"})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--filter-runs", required=True,
                         help="folder holding one filter bench run folder for each corner")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--filter-png", required=True)
+    parser.add_argument("--cal-run", required=True, help="one cal bench run folder")
+    parser.add_argument("--cal-png", required=True)
     parser.add_argument("--note", default="", help="title naming the run")
     args = parser.parse_args()
     folders = {corner: Path(args.filter_runs) / corner for corner in args.corners}
-    filter_response(folders, args.filter_png, args.note)
+    filter_response(folders, args.filter_png, f"filter bench, Q code 4 at the trim code, {args.note}")
+    calibration_run(args.cal_run, args.cal_png, f"cal bench at tt, {args.note}")
 
 
 if __name__ == "__main__":
