@@ -293,8 +293,8 @@ TARGET wrapped under Verilator
    literal. Icarus gave 147 for d = 0, but Verilator's constant evaluation gave 4294966125, whose
    low 8 bits (109) became the compare value, and the cal bench at tt ended on code 4 (756 MHz).
    The function now scales step by step in sized 64-bit literals, and both simulators give 147,
-   143 and 151 for d = 0, -3 % and +2.5 %. The RTL bench overrides TARGET, so only the cal bench
-   sees the computed value.
+   143 and 151 for d = 0, -3 % and +2.5 %. The RTL bench runs on the computed value as well and
+   checks it against the target line of every tank table.
 
 vlnggen exits 0 on a failed build
    ``ngspice vlnggen`` returned 0 when Verilator failed, so the Makefile checks that the library
