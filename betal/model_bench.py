@@ -1,7 +1,6 @@
 """Model bench: the model's parameters from block runs at one corner, then its centre against the
 filter's on transistors at every DAC code."""
 
-import math
 import os
 import subprocess
 import sys
@@ -21,11 +20,15 @@ WORKERS = 2
 
 BIAS_POINTS = 6
 BIAS_MARGIN = 0.04
-# vbp sits near 0.7 V at every code
-DIODE_SWEEP = (0.45, 0.95, 0.005)
+# the diode sweep spans the DAC's vbp range with this margin each side, in volts
+DIODE_MARGIN = 0.03
+DIODE_STEP = 0.002
 ADMITTANCE_SWEEP = (151, 0.4e9, 1.9e9)
 FILTER_SWEEP = (301, 0.4e9, 1.9e9)
 FIT_SPAN = 0.12
+
+# The Q cell's always-on part is two units of its LSB (tail W 10 um against 5 um for q0)
+ALWAYS_ON_UNITS = 2
 
 
 class BenchError(Exception):
@@ -116,12 +119,11 @@ def dac_code_deck(settings, supply):
     return deck("betal model: DAC output level at every code", settings, body, control)
 
 
-def dac_diode_deck(settings, supply):
+def dac_diode_deck(settings, supply, low, high):
     """The DAC's output diode alone: vbp forced, DAC sinks off."""
-    low, high, step = DIODE_SWEEP
     body = (blocks(dac_reference="0") + ["vforce vbp 0 dc 1"] + [""]
             + pins(supply, 0, model.NOMINAL_Q_CODE) + [""] + surroundings(0))
-    control = [f"dc vforce {low} {high} {step}", "let current = i(vforce)",
+    control = [f"dc vforce {low:.4f} {high:.4f} {DIODE_STEP}", "let current = i(vforce)",
                "wrdata dac_diode.txt current"]
     return deck("betal model: DAC output diode against vbp", settings, body, control)
 
@@ -182,7 +184,7 @@ def run_all(folder, decks):
 
 # Block figures
 
-def dac_currents(folder, code_log):
+def dac_levels(code_log):
     levels = {}
     for line in code_log:
         words = line.split()
@@ -190,18 +192,17 @@ def dac_currents(folder, code_log):
             levels[int(words[1])] = float(words[2])
     if sorted(levels) != list(range(model.CODES)):
         raise BenchError(f"vbp read at {len(levels)} codes, expected {model.CODES}")
-    level = np.array([levels[code] for code in range(model.CODES)])
+    return np.array([levels[code] for code in range(model.CODES)])
 
+
+def diode_curve(folder):
     sweep, vectors = read_wrdata(folder / "dac_diode.txt", scale="v-sweep")
     if "current" not in vectors:
         raise BenchError("dac_diode.txt: no column current")
     current = vectors["current"]
     if np.any(current <= 0) or np.any(np.diff(current) >= 0):
         raise BenchError("the DAC diode's current is not positive and falling against vbp")
-    if not (sweep[0] <= level.min() and level.max() <= sweep[-1]):
-        raise BenchError("vbp at some code lies outside the diode sweep")
-    dac = diode_current(level, (sweep, current))
-    return level, dac, (sweep, current)
+    return sweep, current
 
 
 def bias_levels(dac, diode):
@@ -216,6 +217,8 @@ def bias_levels(dac, diode):
 def diode_current(level, diode):
     # in log current, where a diode curve is nearly straight
     sweep, current = diode
+    if np.min(level) < sweep[0] or np.max(level) > sweep[-1]:
+        raise BenchError("a vbp level lies outside the diode sweep")
     return np.exp(PchipInterpolator(sweep, np.log(current))(level))
 
 
@@ -257,10 +260,10 @@ def tank_fit(frequency, impedance):
     return g, c, l, r, f_guess
 
 
-def tank_figures(folder, levels, actual):
+def tank_figures(folder, points):
     figures = {name: [] for name in ("inductance", "series_resistance", "capacitance",
                                      "loss_conductance", "unit_conductance")}
-    for index in range(len(levels)):
+    for index in range(points):
         conductance = []
         for q_code in range(model.Q_CODES):
             frequency, vectors = read_wrdata(folder / f"z_b{index}_q{q_code}.txt")
@@ -280,10 +283,6 @@ def tank_figures(folder, levels, actual):
     return figures
 
 
-# The Q cell's always-on part is two units of its LSB (tail W 10 um against 5 um for q0)
-ALWAYS_ON_UNITS = 2
-
-
 def transistor_centres(folder):
     centres = []
     for code in range(model.CODES):
@@ -294,6 +293,16 @@ def transistor_centres(folder):
     return np.array(centres)
 
 
+def error_pcts(predicted, measured):
+    """|model - transistors| / transistors at each code, in per cent."""
+    predicted, measured = np.asarray(predicted, dtype=float), np.asarray(measured, dtype=float)
+    if predicted.shape != measured.shape or predicted.size == 0:
+        raise BenchError(f"{predicted.size} model centres against {measured.size} measured")
+    if np.any(measured <= 0) or not np.all(np.isfinite(predicted)):
+        raise BenchError("a centre is not a positive frequency")
+    return np.abs(predicted - measured) / measured * 100
+
+
 def main():
     try:
         settings = environment()
@@ -301,10 +310,19 @@ def main():
         supply = float(settings["SIGNOFF_VDD"])
         offset_ppm, _, target = model.rtl_target(RTL)
 
-        # DAC first, since its range sets the bias points of the tank runs
-        logs = run_all(folder, [("dac_code", dac_code_deck(settings, supply)),
-                                ("dac_diode", dac_diode_deck(settings, supply))])
-        _, dac, diode = dac_currents(folder, logs["dac_code"])
+        # The DAC's vbp range sets the diode sweep, and the DAC currents the tank runs' bias
+        logs = run_all(folder, [
+            ("dac_code", dac_code_deck(settings, supply)),
+            ("filter_low", filter_deck(settings, supply, "codes 0 to 15", range(16))),
+        ])
+        level = dac_levels(logs["dac_code"])
+        run_all(folder, [
+            ("dac_diode", dac_diode_deck(settings, supply, level.min() - DIODE_MARGIN,
+                                         level.max() + DIODE_MARGIN)),
+            ("filter_high", filter_deck(settings, supply, "codes 16 to 31", range(16, 32))),
+        ])
+        diode = diode_curve(folder)
+        dac = diode_current(level, diode)
         levels, actual = bias_levels(dac, diode)
 
         indexed = list(enumerate(levels))
@@ -312,11 +330,9 @@ def main():
         run_all(folder, [
             ("tank_low", admittance_deck(settings, supply, "low half", indexed[:half])),
             ("tank_high", admittance_deck(settings, supply, "high half", indexed[half:])),
-            ("filter_low", filter_deck(settings, supply, "codes 0 to 15", range(16))),
-            ("filter_high", filter_deck(settings, supply, "codes 16 to 31", range(16, 32))),
         ])
 
-        figures = tank_figures(folder, levels, actual)
+        figures = tank_figures(folder, len(levels))
         parameters = model.Parameters(
             corner=settings["SIGNOFF_CORNER"],
             dac_current=tuple(float(value) for value in dac),
@@ -328,13 +344,13 @@ def main():
         predicted = np.array([model.centre_frequency(parameters, code)
                               for code in range(model.CODES)])
         measured = transistor_centres(folder)
+        error_pct = error_pcts(predicted, measured)
+        model.save_parameters(parameters, folder / "model_params.json")
+        (folder / "tank_table.txt").write_text(model.tank_table(parameters, target))
     except (BenchError, MeasurementError, model.ModelError, OSError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
 
-    model.save_parameters(parameters, folder / "model_params.json")
-    (folder / "tank_table.txt").write_text(model.tank_table(parameters, target))
-    error_pct = np.abs(predicted - measured) / measured * 100
     rows = ["code dac_ua model_mhz transistors_mhz error_pct"]
     rows += [f"{code} {dac[code] * 1e6:.4f} {predicted[code] / 1e6:.3f} {measured[code] / 1e6:.3f} "
              f"{error_pct[code]:.3f}" for code in range(model.CODES)]
