@@ -555,3 +555,22 @@ Reset test stimulus at time zero
    The first reset test drove ``rst_n`` low from its declaration. No edge reaches the
    asynchronous reset flops that way, so nine outputs read X before the first clock edge. The
    pin now starts undriven and is pulled low at 1 ns, as it is at power-up.
+
+Model
+-----
+
+The model bench fits the model's parameters to block runs at its corner and compares the model's
+centre with the filter's AC centre on transistors at all 32 DAC codes (model_agreement row). The
+extracted core's inner nets carry no labels, so the block runs reach the core's ports only: the
+DAC's output level ``vbp`` at every code, the DAC's output diode against a forced ``vbp``, and the
+tank impedance across ``tankp`` and ``tankn`` at six forced bias levels and every Q code.
+
+Diode sweep in fixed volts
+   The first diode sweep ran from 0.45 to 0.95 V. At ss_cold ``vbp`` lies from 0.36 to 0.44 V, so
+   the DAC currents could not be read and the bench stopped. The sweep now spans the ``vbp`` range
+   of the code run with 30 mV each side, at 2 mV steps.
+
+Starting point of the tank fit lost
+   The linear fit B = wC - 1/(wL) that starts the tank fit took w and 1/w as columns of one least
+   squares problem. Their scales differ by about 1e19, so the solver dropped the 1/w column and
+   the starting L came out negative. Both columns are now scaled by 1e9.
