@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_CELLS := gyrator qcell calcell dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layout extraction demo test check plots clean
+.PHONY: all netlists cosim layout extraction demo test check plots tank-tables clean
 
 all: netlists cosim layout extraction build/betal_core.spice build/bench/core_schematic.spice \
 	build/bench/source_noise.spice build/bench/offset_design.spice
@@ -87,6 +87,21 @@ build/bench/offset_design.spice: rtl/betal_cal.sv
 	@mkdir -p $(@D)
 	sed -n 's/.*OFFSET_DESIGN_PPM *= *\(-\{0,1\}[0-9]\{1,\}\),.*/.param offset_design_pct = \1e-4/p' $< > $@
 	@grep -q '^.param offset_design_pct = -\{0,1\}[0-9]' $@
+
+# Calibration tank of the model at each locked corner, for the logic bench. A missed model row
+# stops the target, and each table is read back before it is copied.
+TANK_CORNERS := tt ss_cold ss_hot ff_cold
+MODEL_RUNS := build/signoff/betal.sim.model/spec/model
+
+tank-tables: all
+	@mkdir -p bench/tank_tables
+	@set -e; for corner in $(TANK_CORNERS); do \
+		rm -f $(MODEL_RUNS)/$$corner/tank_table.txt; \
+		signoff sim signoff/betal.toml model --corner $$corner; \
+		$(PYTHON) -c 'import sys; from betal.model import read_tank_table; read_tank_table(sys.argv[1])' \
+			$(MODEL_RUNS)/$$corner/tank_table.txt; \
+		cp $(MODEL_RUNS)/$$corner/tank_table.txt bench/tank_tables/$$corner.txt; \
+	done
 
 demo: all
 	signoff sim signoff/betal.toml cal --corner tt
