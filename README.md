@@ -51,7 +51,8 @@ bench moved to KLU, gave the same figure for every row.
 | Noise figure (stretch) | at most 15 dB | 33.7 dB | extracted core | missed, listed |
 | Input P1dB (stretch) | at least -30 dBm | -25.8 dBm | extracted core | met |
 | Core bandwidth, signoff/core.toml | 30 to 120 MHz | 72.5 to 96.8 MHz (ss_cold, ff_cold) | extracted core | met |
-| Model against transistors; slack and routing of the logic | | | | not built, listed |
+| Model centre against transistors, 32 DAC codes | at most 2 % | 0.23 % (ff_hot), from `signoff sim` runs of the model bench, not yet in a CI run | model, parameters from block runs on the extracted core | met |
+| Slack and routing of the logic | | | | not built, listed |
 
 In the same run `signoff run signoff/core.toml` (the core drawn, every other block schematic) gave
 SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen and the planted Q-cell wiring
@@ -117,6 +118,7 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 | `make demo` | calibrates the whole circuit at the typical corner and prints the result |
 | `make test` | the pytest suite of the measurement code |
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
+| `make tank-tables` | runs the model bench at tt, ss_cold, ss_hot and ff_cold and copies each corner's calibration tank table (frequency against DAC code, TARGET and the code the search lands on) to bench/tank_tables |
 | `make plots` | installs matplotlib and draws the committed plots: the filter response from filter bench runs on the extracted core, and the core layout rendered by KLayout |
 
 `.ci/run` installs the Python packages and calls `make check`. To work on one bench at one
@@ -145,8 +147,8 @@ about 30 % of the run (design notes, CI time).
 | spice/ | betal_core, betal_top and the co-simulation level betal |
 | layout/ | Magic Tcl: betal_core.tcl places and wires the core, one file draws each block, extract_core.tcl extracts it |
 | rtl/ | betal_cal.sv |
-| bench/ | ngspice testbenches, the d_cosim wrapper, the RTL testbench and reset test |
-| betal/ | Python: scikit-rf measurements of the filter bench, the seeded source noise, the finger merge of the extracted core, the plots |
+| bench/ | ngspice testbenches, the d_cosim wrapper, the RTL testbench and reset test, the model's tank tables in tank_tables/ |
+| betal/ | Python: scikit-rf measurements of the filter bench, the model and its bench, the seeded source noise, the finger merge of the extracted core, the plots |
 | signoff/ | locked limits, betal.toml and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | design review, design notes |
