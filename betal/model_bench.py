@@ -283,14 +283,14 @@ def tank_figures(folder, points):
     return figures
 
 
-def transistor_centres(folder):
-    centres = []
+def transistor_sweeps(folder):
+    sweeps = []
     for code in range(model.CODES):
         try:
-            centres.append(measure_sweep(folder / f"ac_code{code}.txt").centre)
+            sweeps.append(measure_sweep(folder / f"ac_code{code}.txt"))
         except MeasurementError as error:
             raise BenchError(str(error)) from None
-    return np.array(centres)
+    return sweeps
 
 
 def error_pcts(predicted, measured):
@@ -343,17 +343,22 @@ def main():
         )
         predicted = np.array([model.centre_frequency(parameters, code)
                               for code in range(model.CODES)])
-        measured = transistor_centres(folder)
+        sweeps = transistor_sweeps(folder)
+        measured = np.array([sweep.centre for sweep in sweeps])
         error_pct = error_pcts(predicted, measured)
+        q_model = [model.q_factor(parameters, model.NOMINAL_Q_CODE, code)
+                   for code in range(model.CODES)]
         model.save_parameters(parameters, folder / "model_params.json")
         (folder / "tank_table.txt").write_text(model.tank_table(parameters, target))
     except (BenchError, MeasurementError, model.ModelError, OSError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
 
-    rows = ["code dac_ua model_mhz transistors_mhz error_pct"]
+    # Q at the nominal Q code goes beside the centre for reading only; no row judges it
+    rows = ["code dac_ua model_mhz transistors_mhz error_pct model_q transistors_q"]
     rows += [f"{code} {dac[code] * 1e6:.4f} {predicted[code] / 1e6:.3f} {measured[code] / 1e6:.3f} "
-             f"{error_pct[code]:.3f}" for code in range(model.CODES)]
+             f"{error_pct[code]:.3f} {q_model[code]:.3f} {sweeps[code].q:.3f}"
+             for code in range(model.CODES)]
     (folder / "model_compare.txt").write_text("\n".join(rows) + "\n")
     print(f"error_pct = {error_pct.max():.4g}")
     return 0
