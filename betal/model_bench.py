@@ -1,5 +1,4 @@
-"""Model bench: the model's parameters from block runs at one corner, then its centre against the
-filter's on transistors at every DAC code."""
+"""Model bench: parameters from block runs at the corner, and the centre against transistors."""
 
 import os
 import subprocess
@@ -58,11 +57,13 @@ def code_lines(prefix, code, bits, supply):
 
 def pins(supply, dac_code, q_code):
     lines = ["* control pins through 50 ohm, filter mode"]
-    for bit in range(4, -1, -1):
-        lines += [f"vd{bit} d{bit}s 0 {supply * ((dac_code >> bit) & 1):g}", f"rd{bit} d{bit}s d{bit} 50"]
-    for bit in range(2, -1, -1):
-        lines += [f"vq{bit} q{bit}s 0 {supply * ((q_code >> bit) & 1):g}", f"rq{bit} q{bit}s q{bit} 50"]
-    lines += ["vcal cal_ens 0 0", "rcal cal_ens cal_en 50", "vmute mutes 0 0", "rmute mutes mute 50"]
+    for prefix, code, bits in (("d", dac_code, 5), ("q", q_code, 3)):
+        for bit in range(bits - 1, -1, -1):
+            level = supply * ((code >> bit) & 1)
+            lines += [f"v{prefix}{bit} {prefix}{bit}s 0 {level:g}",
+                      f"r{prefix}{bit} {prefix}{bit}s {prefix}{bit} 50"]
+    lines += ["vcal cal_ens 0 0", "rcal cal_ens cal_en 50",
+              "vmute mutes 0 0", "rmute mutes mute 50"]
     return lines
 
 
@@ -94,7 +95,8 @@ def blocks(dac_reference="iref"):
     # since it draws nothing from the tank) to bring the DAC output vbp out to a node of our own.
     return [
         "* analog blocks as betal_top wires them, vbp brought out",
-        f"xcore outp outn d4 d3 d2 d1 d0 q2 q1 q0 cal_en {dac_reference} vbcasp vbcg vbp vdd 0 betal_core",
+        f"xcore outp outn d4 d3 d2 d1 d0 q2 q1 q0 cal_en {dac_reference} vbcasp vbcg vbp vdd 0",
+        "+ betal_core",
         "xgm inp inn outp outn vcm vbp mute vdd 0 gm",
         "xbias iref isense vbcasp vbcg vcm vdd 0 bias",
         "xsense outp outn cal_en isense tank_clk vdd 0 sense",
@@ -148,7 +150,8 @@ def filter_deck(settings, supply, name, codes):
     """betal_top as the filter bench runs it, at the given DAC codes and Q code 4."""
     points, start, stop = FILTER_SWEEP
     body = ([f".include {TOP.resolve()}", "",
-             "xdut inp inn outp outn iref d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clk vdd 0 betal_top",
+             "xdut inp inn outp outn iref d4 d3 d2 d1 d0 q2 q1 q0 cal_en mute div_clk vdd 0",
+             "+ betal_top",
              ""] + pins(supply, 0, model.NOMINAL_Q_CODE) + [""] + surroundings(1))
     control = []
     for code in codes:
