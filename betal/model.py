@@ -114,8 +114,15 @@ def _against_current(parameters, values, current, logarithmic=True):
     return float(PchipInterpolator(np.log(points), values)(math.log(current)))
 
 
+def gyrator_product(parameters, current):
+    """gm1 gm2 / C_X of the gyrator at a bias current. The tank port shows this product only,
+    not gm1 and gm2 apart."""
+    return 1 / _against_current(parameters, parameters.inductance, current)
+
+
 def inductance(parameters, current):
-    return _against_current(parameters, parameters.inductance, current)
+    # L = C_X / (gm1 gm2)
+    return 1 / gyrator_product(parameters, current)
 
 
 def series_resistance(parameters, current):

@@ -109,6 +109,13 @@ def test_swapped_dac_bits_move_the_centre():
     assert model.centre_frequency(swapped, 8) > 1.05 * model.centre_frequency(parameters, 8)
 
 
+def test_gyrator_product_grows_as_the_current():
+    parameters = square_law()
+    ratio = (model.gyrator_product(parameters, CODE_CURRENT[31])
+             / model.gyrator_product(parameters, CODE_CURRENT[0]))
+    assert ratio == pytest.approx(49 / 18, rel=1e-9)
+
+
 def test_a_current_outside_the_fit_fails():
     parameters = square_law()
     with pytest.raises(ModelError):
