@@ -167,14 +167,22 @@ module betal_cal #(
   logic [1:0] window_fall;
   logic [6:0] count_rise;
   logic [6:0] count_fall;
+  logic       full_rise;
+  logic       full_fall;
 
+  // Each counter flags its top value as it steps onto it, so the saturating compare is not on the
+  // increment path, which has one div_clk period (2.67 ns at 375 MHz) at the slow corner.
   always_ff @(posedge div_clk or posedge count_clear) begin
     if (count_clear) begin
       window_rise <= 2'b00;
       count_rise  <= '0;
+      full_rise   <= 1'b0;
     end else begin
       window_rise <= {window_rise[0], window};
-      if (window_rise[1] && count_rise != '1) count_rise <= count_rise + 7'd1;
+      if (window_rise[1] && !full_rise) begin
+        count_rise <= count_rise + 7'd1;
+        full_rise  <= count_rise == 7'd126;
+      end
     end
   end
 
@@ -182,9 +190,13 @@ module betal_cal #(
     if (count_clear) begin
       window_fall <= 2'b00;
       count_fall  <= '0;
+      full_fall   <= 1'b0;
     end else begin
       window_fall <= {window_fall[0], window};
-      if (window_fall[1] && count_fall != '1) count_fall <= count_fall + 7'd1;
+      if (window_fall[1] && !full_fall) begin
+        count_fall <= count_fall + 7'd1;
+        full_fall  <= count_fall == 7'd126;
+      end
     end
   end
 
