@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_CELLS := gyrator qcell calcell dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layout extraction demo test check plots clean
+.PHONY: all netlists cosim layout extraction demo flow test check plots clean
 
 all: netlists cosim layout extraction build/betal_core.spice build/bench/core_schematic.spice \
 	build/bench/source_noise.spice build/bench/offset_design.spice
@@ -90,6 +90,10 @@ build/bench/offset_design.spice: rtl/betal_cal.sv
 
 demo: all
 	signoff sim signoff/betal.toml cal --corner tt
+
+# The flow bench's own script, outside signoff: the flow in build/flow, then its netlist in Icarus
+flow:
+	$(PYTHON) -m betal.flow
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -1,0 +1,9 @@
+# Timing repair once the clock tree is built
+
+set ::clock_tree_built 1
+source $::env(BETAL_SDC_FILE)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
