@@ -300,6 +300,41 @@ vlnggen exits 0 on a failed build
    ``ngspice vlnggen`` returned 0 when Verilator failed, so the Makefile checks that the library
    exists.
 
+Logic flow
+----------
+
+betal_cal goes through the stock OpenROAD flow on sky130hd, repaired and timed at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5 % derate. div_clk is declared at
+375 MHz, the 1.5 GHz tank over 4. The window and count_clear enter the div_clk domain under a
+bounded delay with no hold check, and so does the read of the counts into the clk domain. After
+the flow the routed netlist runs in the RTL testbench under Icarus.
+
+Falling-edge counter missed 375 MHz
+   The first routed run gave -0.144 ns of setup slack at the slow corner, from count_fall[0] to
+   count_fall[1]. The saturating compare (``count_fall != '1``) formed the enable of every bit,
+   so a 7-input AND and the enable mux sat behind the 0.92 ns clock-to-Q of the dfrtn_1. Each
+   counter now sets a flag (full_rise, full_fall) as it steps onto 127 and counts only while the
+   flag is low, which counts and saturates exactly as before. The slack is now 0.142 ns at the
+   slow corner and the RTL bench and reset test still pass. Synthesis without ``-noabc`` gave
+   -1.56 ns on the old counter, so the flow keeps it.
+
+ABC period read as 20 ps
+   ORFS takes the first number after ``set clk_period`` in the SDC as ABC's period in
+   picoseconds, which made 20 ps of the 20 ns reference. The configuration now gives ABC the
+   div_clk period (2667 ps). On the old counter this alone did not move the slack.
+
+TARGET and count_sum absent from the routed netlist
+   The RTL bench sets TARGET to 146 on the instance and reads ``dut.count_sum``. The routed
+   netlist has no parameters and no count_sum net, so Icarus refuses the bench with GATE_LEVEL
+   defined. The netlist carries the RTL's own TARGET of 143. A scratch copy of the bench that
+   takes 143 and adds up the routed nets ``count_rise[6:0]`` and ``count_fall[6:0]`` under
+   GATE_LEVEL fails no check.
+
+Unit delay against the reset checks
+   The cell models give flip-flops a delay of ``UNIT_DELAY`` and gates none. With ``#1`` the
+   abort case failed, because the outputs reach their reset values two flip-flop stages after
+   rst_n falls and the bench looks 1 ns later. The flow bench uses ``#0.1``.
+
 Crossings of the ranges
 -----------------------
 

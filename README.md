@@ -115,6 +115,7 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 |---|---|
 | `make` | netlists the leaf schematics into build/xschem, draws the core into build/layout/betal_core.gds with Magic, extracts it into build/extraction, builds the d_cosim library of betal_cal with `ngspice vlnggen` and writes the seeded source noise |
 | `make demo` | calibrates the whole circuit at the typical corner and prints the result |
+| `make flow` | runs betal_cal through the stock OpenROAD flow on sky130hd into build/flow (about 2 minutes on two cores), prints the slack at the slow and fast corners and the routing violations, then runs the routed netlist in the RTL testbench under Icarus |
 | `make test` | the pytest suite of the measurement code |
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
 | `make plots` | installs matplotlib and draws the committed plots: the filter response from filter bench runs on the extracted core, and the core layout rendered by KLayout |
@@ -145,8 +146,9 @@ about 30 % of the run (design notes, CI time).
 | spice/ | betal_core, betal_top and the co-simulation level betal |
 | layout/ | Magic Tcl: betal_core.tcl places and wires the core, one file draws each block, extract_core.tcl extracts it |
 | rtl/ | betal_cal.sv |
+| flow/ | the OpenROAD flow's configuration of betal_cal, its constraints and the two Tcl steps it adds |
 | bench/ | ngspice testbenches, the d_cosim wrapper, the RTL testbench and reset test |
-| betal/ | Python: scikit-rf measurements of the filter bench, the seeded source noise, the finger merge of the extracted core, the plots |
+| betal/ | Python: scikit-rf measurements of the filter bench, the seeded source noise, the finger merge of the extracted core, the plots, the flow bench |
 | signoff/ | locked limits, betal.toml and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | design review, design notes |
