@@ -130,6 +130,7 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 | `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 05:15 to 05:41 UTC, commit b5a5898 | 25.8 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
 | cal bench at tt on the extracted core in that run, beside seven other runs | 8.5 minutes |
 | cal bench at tt on the extracted core, one thread, beside one other run, the bench of b5a5898 on commit d8ea2da, 05:05 to 05:13 UTC | 7.8 minutes |
+| flow bench alone, `signoff sim signoff/betal.toml flow --corner tt` on commit fc76cdc, two cores, beside other work on the machine, 2026-12-24 06:47 to 06:49 UTC | 2.0 minutes, 122 s of it the flow; the run stops at the gate-level step (design notes, logic flow) |
 | `bash .ci/run` as above on commit c2f2af6 (03:38 to 04:07 UTC) and on d8ea2da (04:33 to 05:04 UTC), both before the cal bench moved to KLU | 28.5 and 31.1 minutes |
 
 The CI runs ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed) and SIGNOFF
