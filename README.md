@@ -116,6 +116,7 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 |---|---|
 | `make` | netlists the leaf schematics into build/xschem, draws the core into build/layout/betal_core.gds with Magic, extracts it into build/extraction, builds the d_cosim library of betal_cal with `ngspice vlnggen` and writes the seeded source noise |
 | `make demo` | calibrates the whole circuit at the typical corner and prints the result |
+| `make flow` | runs betal_cal through the stock OpenROAD flow on sky130hd into build/flow (about 2 minutes on two cores), prints the slack at the slow and fast corners and the routing violations, then runs the routed netlist in the RTL testbench under Icarus |
 | `make test` | the pytest suite of the measurement code |
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
 | `make tank-tables` | runs the model bench at tt, ss_cold, ss_hot and ff_cold and copies each corner's calibration tank table (frequency against DAC code, TARGET and the code the search lands on) to bench/tank_tables |
@@ -131,6 +132,7 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 | `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 05:15 to 05:41 UTC, commit b5a5898 | 25.8 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
 | cal bench at tt on the extracted core in that run, beside seven other runs | 8.5 minutes |
 | cal bench at tt on the extracted core, one thread, beside one other run, the bench of b5a5898 on commit d8ea2da, 05:05 to 05:13 UTC | 7.8 minutes |
+| flow bench alone, `signoff sim signoff/betal.toml flow --corner tt` on commit fc76cdc, two cores, beside other work on the machine, 2026-12-24 06:47 to 06:49 UTC | 2.0 minutes, 122 s of it the flow; the run stops at the gate-level step (design notes, logic flow) |
 | `bash .ci/run` as above on commit c2f2af6 (03:38 to 04:07 UTC) and on d8ea2da (04:33 to 05:04 UTC), both before the cal bench moved to KLU | 28.5 and 31.1 minutes |
 
 The CI runs ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed) and SIGNOFF
@@ -147,8 +149,9 @@ about 30 % of the run (design notes, CI time).
 | spice/ | betal_core, betal_top and the co-simulation level betal |
 | layout/ | Magic Tcl: betal_core.tcl places and wires the core, one file draws each block, extract_core.tcl extracts it |
 | rtl/ | betal_cal.sv |
+| flow/ | the OpenROAD flow's configuration of betal_cal, its constraints and the two Tcl steps it adds |
 | bench/ | ngspice testbenches, the d_cosim wrapper, the RTL testbench and reset test, the model's tank tables in tank_tables/ |
-| betal/ | Python: scikit-rf measurements of the filter bench, the model and its bench, the seeded source noise, the finger merge of the extracted core, the plots |
+| betal/ | Python: scikit-rf measurements of the filter bench, the model and its bench, the seeded source noise, the finger merge of the extracted core, the plots, the flow bench |
 | signoff/ | locked limits, betal.toml and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | doc/ | design review, design notes |
