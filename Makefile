@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_CELLS := gyrator qcell calcell dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layout extraction demo flow test check plots tank-tables clean
+.PHONY: all netlists cosim layout extraction demo flow test check plots tank-tables records clean
 
 all: netlists cosim layout extraction build/betal_core.spice build/bench/core_schematic.spice \
 	build/bench/source_noise.spice build/bench/offset_design.spice
@@ -105,6 +105,37 @@ tank-tables: all
 			$(MODEL_RUNS)/$$corner/tank_table.txt; \
 		cp $(MODEL_RUNS)/$$corner/tank_table.txt bench/tank_tables/$$corner.txt; \
 	done
+
+# Model records, too long for CI: yield over mismatch draws with the spreads of the model and
+# startup benches' seeded samples, drift after a cold or hot calibration, and the model's noise
+# figure beside the noise bench's. Each signoff sim empties its bench's runs, so they are copied
+# out first; the rows' verdict is not the records' business, and betal.records fails on a
+# missing run.
+RECORDS := build/records
+RECORD_SAMPLES := 30
+OFFSET_SAMPLES := 10
+DRIFT_TEMPERATURES := -40,-10,27,55,85
+
+records: all
+	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
+	-signoff sim signoff/betal.toml model --corner tt --samples $(RECORD_SAMPLES)
+	cp -r $(MODEL_RUNS) $(RECORDS)/model_samples
+	cp -r build/signoff/betal.sim.model/spice $(RECORDS)/spice
+	-signoff sim signoff/betal.toml model --corner tt --samples 0 --at temp=$(DRIFT_TEMPERATURES)
+	cp -r $(MODEL_RUNS) $(RECORDS)/model_temperature
+	-signoff sim signoff/betal.toml startup --corner tt --samples $(OFFSET_SAMPLES)
+	cp -r build/signoff/betal.sim.startup/spec/startup $(RECORDS)/startup_samples
+	-signoff sim signoff/betal.toml noise --corner tt
+	cp -r build/signoff/betal.sim.noise/spec/noise/tt $(RECORDS)/noise_tt
+	SPICE_USERINIT_DIR=$(abspath $(RECORDS)/spice) $(PYTHON) -m betal.model_noise \
+		$(RECORDS)/model_samples/tt > $(RECORDS)/noise.txt
+	$(PYTHON) -m betal.records --nominal $(RECORDS)/model_samples/tt \
+		--samples $(RECORDS)/model_samples/tt_sample_* \
+		--offsets $(RECORDS)/startup_samples/tt_sample_* \
+		--temperatures $(RECORDS)/model_temperature/tt_temp_* \
+		--noise-bench $(RECORDS)/noise_tt --model-noise $(RECORDS)/model_samples/tt \
+		--errors $(RECORDS)/yield_errors.txt > $(RECORDS)/records.txt
+	cat $(RECORDS)/noise.txt $(RECORDS)/records.txt
 
 demo: all
 	signoff sim signoff/betal.toml cal --corner tt

@@ -20,6 +20,10 @@ CORNERS = ("slow", "fast")
 # two flip-flop stages between rst_n and the outputs settle inside the bench's 1 ns checks.
 GATE_DEFINES = ["-DGATE_LEVEL", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1"]
 
+# the model's tank tables, as the logic bench reads them
+TANK_TABLES = [f"+tank_table_{corner}=bench/tank_tables/{corner}.txt"
+               for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")]
+
 
 class FlowError(Exception):
     pass
@@ -116,7 +120,7 @@ def gate_level(work, bench):
     run_logged(["iverilog", "-g2012", *GATE_DEFINES, "-o", str(program), *map(str, sources)],
                work / "gate_compile.log", ROOT)
     log = work / "gate_sim.log"
-    run_logged(["vvp", "-n", str(program)], log, ROOT)
+    run_logged(["vvp", "-n", str(program), *TANK_TABLES], log, ROOT)
 
     # The bench's own figures stay in its log, so that only ours reach signoff
     output = read_text(log)
