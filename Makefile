@@ -75,13 +75,16 @@ PLOT_CORNERS := tt ss_cold ss_hot ff_cold
 FILTER_RUNS := build/signoff/betal.sim.filter/spec/filter
 CAL_RUN := build/signoff/betal.sim.cal/spec/cal/tt
 
-plots: all
+plots: records
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	@# the plots need the runs, not the rows' verdict; betal.plots fails on a run that is missing
 	-signoff sim signoff/betal.toml filter
 	-signoff sim signoff/betal.toml cal --corner tt --samples 0
+	-signoff sim signoff/betal.toml model --samples 0
 	$(PYTHON) -m betal.plots --filter-runs $(FILTER_RUNS) --corners $(PLOT_CORNERS) \
 		--filter-png doc/filter_response.png --cal-run $(CAL_RUN) --cal-png doc/calibration_run.png \
+		--model-runs $(MODEL_RUNS) --centre-png doc/centre_against_code.png \
+		--yield-errors $(RECORDS)/yield_errors.txt --yield-png doc/yield.png \
 		--note "core extracted, $$(git rev-parse --short HEAD)"
 	$(PYTHON_EXE) -m betal.layout_plot build/layout/betal_core.gds doc/core_layout.png
 

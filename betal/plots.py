@@ -75,6 +75,62 @@ def calibration_run(run_folder, output, note):
     figure.savefig(output, dpi=90, metadata={"Software": "make plots (betal.plots)"})
 
 
+def read_columns(path, names):
+    """Named columns of a whitespace table with a header line."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    table = np.array([[float(word) for word in line] for line in lines[1:]])
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise ValueError(f"{path}: rows do not match the header")
+    return {name: table[:, header.index(name)] for name in names}
+
+
+def centre_against_code(run_folders, output, note):
+    """Filter centre against DAC code, model and transistors, one pair of traces a corner."""
+    figure, (centre_axis, error_axis) = plt.subplots(
+        2, 1, figsize=(6, 5.5), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    for corner, folder in run_folders.items():
+        columns = read_columns(Path(folder) / "model_compare.txt",
+                               ["code", "model_mhz", "transistors_mhz", "error_pct"])
+        line, = centre_axis.plot(columns["code"], columns["transistors_mhz"], "o", markersize=3,
+                                 label=f"{corner}, transistors")
+        centre_axis.plot(columns["code"], columns["model_mhz"], "-", color=line.get_color(),
+                         linewidth=0.8, label=f"{corner}, model")
+        error_axis.plot(columns["code"], columns["error_pct"], "-", color=line.get_color())
+    centre_axis.axhline(915, color="grey", linewidth=0.5)
+    centre_axis.set_ylabel("centre (MHz)")
+    centre_axis.legend(fontsize=6, ncol=2)
+    centre_axis.grid(True, linewidth=0.3)
+    centre_axis.set_title(note, fontsize=8)
+    error_axis.set_ylabel("|error| (%)")
+    error_axis.set_xlabel("DAC code")
+    error_axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90, metadata={"Software": "make plots (betal.plots)"})
+
+
+def yield_histogram(errors_path, output, note, limit_pct=4.0):
+    """Centre error after calibration over the model's mismatch draws."""
+    errors = np.array([float(line) for line in Path(errors_path).read_text().split()])
+    if errors.size == 0:
+        raise ValueError(f"{errors_path}: no draws")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.hist(errors, bins=60)
+    for edge in (-limit_pct, limit_pct):
+        axis.axvline(edge, color="red", linewidth=0.8)
+    axis.set_xlabel("centre error after calibration (%)")
+    axis.set_ylabel("draws")
+    axis.set_title(f"{note}, {errors.size} draws", fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90, metadata={"Software": "make plots (betal.plots)"})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--filter-runs", required=True,
@@ -83,11 +139,19 @@ def main():
     parser.add_argument("--filter-png", required=True)
     parser.add_argument("--cal-run", required=True, help="one cal bench run folder")
     parser.add_argument("--cal-png", required=True)
+    parser.add_argument("--model-runs", required=True,
+                        help="folder holding one model bench run folder for each corner")
+    parser.add_argument("--centre-png", required=True)
+    parser.add_argument("--yield-errors", required=True, help="centre errors of make records")
+    parser.add_argument("--yield-png", required=True)
     parser.add_argument("--note", default="", help="title naming the run")
     args = parser.parse_args()
     folders = {corner: Path(args.filter_runs) / corner for corner in args.corners}
     filter_response(folders, args.filter_png, f"filter bench, Q code 4 at the trim code, {args.note}")
-    calibration_run(args.cal_run, args.cal_png, f"cal bench at tt, {args.note}")
+    calibration_run(args.cal_run, args.cal_png, f"cal bench at tt, Q code 4, {args.note}")
+    centre_against_code({corner: Path(args.model_runs) / corner for corner in args.corners},
+                        args.centre_png, f"model bench, Q code 4, {args.note}")
+    yield_histogram(args.yield_errors, args.yield_png, f"make records at tt, {args.note}")
 
 
 if __name__ == "__main__":
