@@ -137,7 +137,7 @@ records: all
 		--offsets $(RECORDS)/startup_samples/tt_sample_* \
 		--temperatures $(RECORDS)/model_temperature/tt_temp_* \
 		--noise-bench $(RECORDS)/noise_tt --model-noise $(RECORDS)/model_samples/tt \
-		--errors $(RECORDS)/yield_errors.txt > $(RECORDS)/records.txt
+		--errors $(RECORDS)/yield_errors.txt --json $(RECORDS)/records.json > $(RECORDS)/records.txt
 	cat $(RECORDS)/noise.txt $(RECORDS)/records.txt
 
 demo: all

@@ -1,6 +1,7 @@
 """Model records: calibration yield over mismatch draws, and drift after a cold or hot calibration."""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -130,6 +131,7 @@ def main(argv=None):
     parser.add_argument("--draws", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=915)
     parser.add_argument("--errors", required=True, help="file for the centre error of each draw")
+    parser.add_argument("--json", required=True, help="file for the records, for the datasheet")
     args = parser.parse_args(argv)
 
     try:
@@ -171,6 +173,20 @@ def main(argv=None):
         print(f"calibrated at {calibration_temperature:g} C (code {code}): {row}")
     print(f"noise figure at tt: model {model_noise:.2f} dB, noise bench {bench_noise:.2f} dB "
           f"(G_x {bench_g_x:.2f} there)")
+
+    summary = {
+        "samples": len(samples), "offset_samples": len(offsets),
+        "sigma_pct": {name: 100 * group_sigma[name] for name in GROUPS},
+        "offset_mean_pct": 100 * offset_mean, "offset_sigma_pct": 100 * offset_sigma,
+        "draws": args.draws, "seed": args.seed, "target": target,
+        "yield_pct": float(within), "mean_pct": float(np.mean(errors)),
+        "sigma_error_pct": float(np.std(errors)), "worst_pct": float(np.max(np.abs(errors))),
+        "drift": {f"{temperature:g}": {"code": code,
+                                        "error_pct": {f"{t:g}": e for t, e in errors_at.items()}}
+                  for temperature, (code, errors_at) in drifts.items()},
+        "model_nf_db": model_noise, "bench_nf_db": bench_noise, "bench_g_x": bench_g_x,
+    }
+    Path(args.json).write_text(json.dumps(summary, indent=1) + "\n")
     return 0
 
 
