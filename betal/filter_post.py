@@ -40,8 +40,8 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder holding ac_q0.txt, ac_q4.txt and ac_q7.txt "
                              "(default: $SIGNOFF_DIR)")
-    parser.add_argument("--always-on", type=int, default=1,
-                        help="always-on units of the Q cell (default: 1)")
+    parser.add_argument("--always-on", type=int, required=True,
+                        help="always-on units of the Q cell, in units of its LSB")
     args = parser.parse_args(argv)
     if args.folder is None:
         parser.error("no folder given and SIGNOFF_DIR is not set")

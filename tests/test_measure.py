@@ -176,7 +176,7 @@ def test_post_fails_cleanly(tmp_path, case):
     write_tank(tmp_path / "ac_q0.txt")
     write_tank(tmp_path / "ac_q4.txt")
     make_broken(tmp_path / "ac_q7.txt", case)
-    run = run_post(tmp_path)
+    run = run_post(tmp_path, "--always-on", "2")
     assert run.returncode != 0
     assert " = " not in run.stdout
     assert "ac_q7.txt" in run.stderr
@@ -184,7 +184,6 @@ def test_post_fails_cleanly(tmp_path, case):
 
 # real ngspice output
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_ngspice_tank(tmp_path):
     shutil.copy(CASES / "rlc_tank.cir", tmp_path)
     subprocess.run(["ngspice", "-b", "rlc_tank.cir"], cwd=tmp_path, check=True,
