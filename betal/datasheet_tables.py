@@ -143,8 +143,8 @@ def records(records_json, run):
     lines += ["", ".. image:: yield.png", "   :width: 70 %", "",
               "Drift", "~~~~~", "",
               "The code is found at one temperature and then held while the filter runs across "
-              "the range (centre error from 915 MHz, model with the parameters of each "
-              "temperature).", ""]
+              "the range (centre error from 915 MHz). The model takes the parameters of each "
+              "temperature and the design offset d.", ""]
     temperatures = list(next(iter(data["drift"].values()))["error_pct"])
     drift_rows = [[f"{calibrated} C", str(entry["code"])]
                   + [f"{entry['error_pct'][t]:+.2f} %" for t in temperatures]

@@ -328,7 +328,10 @@ TARGET and count_sum absent from the routed netlist
    netlist has no parameters and no count_sum net, so Icarus refuses the bench with GATE_LEVEL
    defined. The netlist carries the RTL's own TARGET of 143. A scratch copy of the bench that
    takes 143 and adds up the routed nets ``count_rise[6:0]`` and ``count_fall[6:0]`` under
-   GATE_LEVEL fails no check.
+   GATE_LEVEL fails no check. The RTL bench now keeps to the ports under GATE_LEVEL and takes
+   TARGET from the tank tables, which the RTL run checks against the instance's own value, and
+   the flow bench hands the gate-level run the same four tables. The routed netlist then fails
+   no check (``signoff sim signoff/betal.toml flow --corner tt`` on commit 72a86d0).
 
 Unit delay against the reset checks
    The cell models give flip-flops a delay of ``UNIT_DELAY`` and gates none. With ``#1`` the
@@ -548,6 +551,12 @@ CI time over the plan
    minutes with 170 CPU minutes, 120 of them in the cal runs (7.8 to 8.7 minutes each), and gave
    the same figure for every row as the run of c2f2af6.
 
+   A clean-clone run of commit 7522b1c (06:24 to 07:29 UTC) was started at the lowest priority on
+   six cores while bench work took the rest of the machine. Three of its eight mismatch cal runs
+   had not finished after the bench's 20 minutes and the run failed on centre_mismatch, with
+   every other binding row as in the run of b5a5898. CI timings are only taken on an otherwise
+   idle machine.
+
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both
    tank halves were wired across and tankp met tankn. LVS caught it.
@@ -609,3 +618,23 @@ Starting point of the tank fit lost
    The linear fit B = wC - 1/(wL) that starts the tank fit took w and 1/w as columns of one least
    squares problem. Their scales differ by about 1e19, so the solver dropped the 1/w column and
    the starting L came out negative. Both columns are now scaled by 1e9.
+
+Model against transistors in mismatch samples
+   ``signoff sim signoff/betal.toml model --corner tt --samples 4`` gave 0.15 % at the nominal
+   run and 1.6 to 3.8 % in the samples. Each block run of a sample is an ngspice run of its own,
+   and it draws its own mismatch, so a sample's DAC, tank and filter runs are three different
+   circuits. The agreement row is judged on the nominal runs, and the records draw the spread of
+   each parameter group on its own, as the block runs give them.
+
+PMOS devices biased backwards in the noise model
+   BSIM4 reports a PMOS device's vgs, vds and vbs with the type's sign taken out. The first
+   device deck of ``betal.model_noise`` applied them as they were, so every PMOS had its drain
+   junction forward biased, and the X sources came out as the largest contributors (35.7 dB in
+   all). The deck now negates them for PMOS. The model then gives 33.6 dB at tt against 33.7 dB
+   from the noise bench, with the two M1 devices at 68 % of the noise against 66 % in the bench.
+
+Always-on units of the filter post script
+   ``betal.filter_post`` fitted Q0 with one always-on Q-cell unit by default, while the Q cell's
+   always-on tail has been two units since the drawn core. Its q0, r_nominal and r_max figures,
+   which no row judges, were therefore off. The unit count is now a required option, and the
+   filter bench gives 2.

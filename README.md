@@ -108,8 +108,9 @@ of the calibration oscillation) and h = 0.73 % (half the step from code 16 to 17
 ## Building and checking
 
 The flow needs the tools of this machine kind on PATH: ngspice 45, xschem, Magic, Verilator, Icarus
-Verilog, Python 3 with numpy, scipy and scikit-rf, the sky130A PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
+Verilog, Yosys and OpenROAD, Python 3 with numpy, scipy and scikit-rf, the sky130A PDK under
+`PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` (/opt/orfs/flow by default), and `signoff`,
+the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
 off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 | Command | What it does |
@@ -117,10 +118,11 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 | `make` | netlists the leaf schematics into build/xschem, draws the core into build/layout/betal_core.gds with Magic, extracts it into build/extraction, builds the d_cosim library of betal_cal with `ngspice vlnggen` and writes the seeded source noise |
 | `make demo` | calibrates the whole circuit at the typical corner and prints the result |
 | `make flow` | runs betal_cal through the stock OpenROAD flow on sky130hd into build/flow (about 2 minutes on two cores), prints the slack at the slow and fast corners and the routing violations, then runs the routed netlist in the RTL testbench under Icarus |
-| `make test` | the pytest suite of the measurement code |
+| `make test` | the pytest suite of the measurement code, the model and its records |
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
 | `make tank-tables` | runs the model bench at tt, ss_cold, ss_hot and ff_cold and copies each corner's calibration tank table (frequency against DAC code, TARGET and the code the search lands on) to bench/tank_tables |
-| `make plots` | installs matplotlib and draws the committed plots: the filter response from filter bench runs on the extracted core, and the core layout rendered by KLayout |
+| `make records` | the model records at tt, too long for CI: calibration yield over 10,000 mismatch draws (spreads from 30 seeded samples of the model bench and 10 of the startup bench), the drift after calibrating at -40 C and at 85 C, and the model's noise figure beside the noise bench's; results in build/records (about 14 minutes on 8 cores) |
+| `make plots` | `make records`, then installs matplotlib and draws every committed plot in doc/: the filter response and the centre against code (model and transistors) at the four locked corners, a calibration run at tt, the yield histogram, all on the extracted core, and the core layout rendered by KLayout |
 
 `.ci/run` installs the Python packages and calls `make check`. To work on one bench at one
 corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
