@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORE_CELLS := gyrator qcell calcell dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cosim layout extraction demo flow test check plots tank-tables records clean
+.PHONY: all netlists cosim layout extraction demo flow test check plots tank-tables records datasheet-tables clean
 
 all: netlists cosim layout extraction build/betal_core.spice build/bench/core_schematic.spice \
 	build/bench/source_noise.spice build/bench/offset_design.spice
@@ -139,6 +139,15 @@ records: all
 		--noise-bench $(RECORDS)/noise_tt --model-noise $(RECORDS)/model_samples/tt \
 		--errors $(RECORDS)/yield_errors.txt --json $(RECORDS)/records.json > $(RECORDS)/records.txt
 	cat $(RECORDS)/noise.txt $(RECORDS)/records.txt
+
+# The datasheet's two generated tables, from the last `make check` and `make records`, each named
+# by the run that made it (RESULTS_RUN and RECORDS_RUN, in words)
+datasheet-tables:
+	test -n "$(RESULTS_RUN)" && test -n "$(RECORDS_RUN)"
+	$(PYTHON) -m betal.datasheet_tables results build/signoff/betal/spec/values.csv \
+		signoff/betal.toml --run "$(RESULTS_RUN)" > doc/results.rst
+	$(PYTHON) -m betal.datasheet_tables records $(RECORDS)/records.json \
+		--run "$(RECORDS_RUN)" > doc/records.rst
 
 demo: all
 	signoff sim signoff/betal.toml cal --corner tt

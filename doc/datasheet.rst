@@ -82,8 +82,8 @@ cannot oscillate for want of a reference current.
 .. image:: calibration_run.png
    :width: 70 %
 
-A calibration at the typical corner on the extracted core, from the cal bench: the DAC code at
-each falling clock edge, the tank voltage and the sequence pins.
+A calibration at the typical corner on the extracted core, from the cal bench in ``make plots`` on
+commit 0647c27: the DAC code at each falling clock edge, the tank voltage and the sequence pins.
 
 Results
 -------
@@ -102,7 +102,7 @@ no periodic noise analysis.
    :width: 70 %
 
 Gain and S11 at Q code 4 and the trim code, at the four locked corners, from the filter bench on
-the extracted core.
+the extracted core in ``make plots`` on commit 0647c27.
 
 Supply rejection misses its limit. Its worst mismatch sample at the typical corner gives 26.1 dB
 against 30 dB, and the schematic gave 40 dB. The drawn bias lines tie vbp more to vss than to vdd,
@@ -121,6 +121,10 @@ centre with the filter's AC centre on transistors at all 32 DAC codes.
 
 .. image:: centre_against_code.png
    :width: 70 %
+
+The centre at Q code 4 against DAC code at the four locked corners, model and transistors, from
+the model bench in ``make plots`` on commit 0647c27. The largest error over the five corners of
+the CI run is 0.23 % (ff_hot).
 
 .. include:: records.rst
 

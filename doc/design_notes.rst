@@ -262,7 +262,7 @@ Low preamp gain
    pair into triode for a gain of about 0.3. Poly loads of 8 kohm (0.33 V drop) fixed it.
 
 No inverter gain at ss_cold
-   Vtn plus |Vtp| is about 1.7 V, more than the 1.62 V supply, so the self-biased inverter sits
+   Vtn plus the magnitude of Vtp is about 1.7 V, more than the 1.62 V supply, so the self-biased inverter sits
    in weak inversion at its trip point and had a gain below 1 at 1.5 GHz. Two self-biased NMOS
    stages with mirror loads now give it about 350 mV peak.
 

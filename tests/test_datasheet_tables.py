@@ -73,3 +73,10 @@ def test_missing_values_fail(tmp_path):
     (tmp_path / "betal.toml").write_text(CONFIG)
     with pytest.raises(tables.TableError):
         tables.results(tmp_path / "values.csv", tmp_path / "betal.toml", "run x")
+
+
+def test_row_of_an_unknown_bench_fails(tmp_path):
+    (tmp_path / "betal.toml").write_text(CONFIG.replace('"cal.centre_error_pct"', '"lab.error"'))
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ncentre,tt,1,%,x\n")
+    with pytest.raises(tables.TableError):
+        tables.results(tmp_path / "values.csv", tmp_path / "betal.toml", "run x")

@@ -24,18 +24,18 @@ q_code[2:0], div_clk
 ## Results
 
 The core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC) is drawn in Magic and
-every bench simulates its capacitance extraction; the input transconductor, bias, sense and
-dividers are still schematic. The figures come from the clean-clone CI run of commit b5a5898
-(`bash .ci/run`, 2026-12-24 05:15 to 05:41 UTC), at the four locked corners, tt (1.80 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), and at the project
-corner ff_hot (ff, 1.62 V, 85 C, passives high). The CI run of commit c2f2af6, before the cal
-bench moved to KLU, gave the same figure for every row.
+every bench simulates its capacitance extraction, while the input transconductor, bias, sense and
+dividers are schematics. The figures come from the clean-clone CI run of commit a08207f (`bash
+.ci/run`, 2026-12-24 07:37 to 08:04 UTC) at the four locked corners, tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), and at the project corner
+ff_hot (ff, 1.62 V, 85 C, passives high). The [datasheet](doc/datasheet.rst) gives every row at
+each corner, the model's records and the main curves.
 
 | Row | Limit | Result (worst) | Source | Status |
 |---|---|---|---|---|
 | Centre after calibration, tt | at most 4 % | 0.68 % | extracted core | met |
 | Centre after calibration, every corner | at most 4 % | 1.87 % (ff_hot) | extracted core | met |
-| Centre over 8 mismatch samples, tt | at most 4 % | 0.81 % (sample 4) | extracted core | met |
+| Centre over 8 mismatch samples, tt | at most 4 % | 0.81 % | extracted core | met |
 | Calibration time after reset | at most 2.5 us | 2.35 us | extracted core | met |
 | Power in filter mode, tt | at most 20 mW | 2.03 mW | extracted core | met |
 | Gain at centre | at least 6 dB | 10.2 dB (ff_hot) | extracted core | met |
@@ -44,34 +44,42 @@ bench moved to KLU, gave the same figure for every row.
 | Supply rejection, 30 samples | at least 30 dB | 26.1 dB (tt, sample 21) | extracted core | missed, listed |
 | Step decay, Q code 7, 10 samples | at most 0.5 | 0.10 (ss_cold) | extracted core | met |
 | Start-up of the calibration oscillation | at most 150 ns | 17.4 ns (ff_hot) | extracted core | met |
+| Model centre against transistors, 32 codes | at most 2 % | 0.23 % (ff_hot) | model against the extracted core | met |
+| Logic bench around the model's tank tables | no failed check | 0 | RTL, Icarus | met |
+| Reset test, unknown outputs | none | 0 | RTL, Icarus | met |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.142 ns and 0.133 ns | routed logic, OpenROAD | met |
+| Routing violations | none | 0 | routed logic, OpenROAD | met |
 | Offset from d = -2.75 %, codes 0, 16, 31 | at most 1 % (project row) | 0.86 % (ss_hot) | extracted core | met |
 | Headroom, filter mode and calibration | at least 150 mV (project row) | 153.1 mV (ss_hot) | schematic core at the extracted core's trim code | met |
+| Routed netlist in the logic bench | no failed check (project row) | 0 | routed netlist, Icarus | met |
 | Centre with a -30 dBm carrier, tt | at most 4 % | 0.19 % | extracted core | met |
 | No reference current, tt | ends by 2.5 us with cal_fail | 2.35 us, cal_fail high | extracted core | met |
 | Noise figure (stretch) | at most 15 dB | 33.7 dB | extracted core | missed, listed |
 | Input P1dB (stretch) | at least -30 dBm | -25.8 dBm | extracted core | met |
 | Core bandwidth, signoff/core.toml | 30 to 120 MHz | 72.5 to 96.8 MHz (ss_cold, ff_cold) | extracted core | met |
-| Model centre against transistors, 32 DAC codes | at most 2 % | 0.23 % (ff_hot), from `signoff sim` runs of the model bench, not yet in a CI run | model, parameters from block runs on the extracted core | met |
-| Slack and routing of the logic | | | | not built, listed |
 
 In the same run `signoff run signoff/core.toml` (the core drawn, every other block schematic) gave
 SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen and the planted Q-cell wiring
-slip caught. Its area figure is 53,899 um^2. Both planted faults of signoff/betal.toml were
-caught: the uncrossed Q cell takes the bandwidth to 204 to 244 MHz, and the inverted count
-compare fails 19 checks of the logic bench. doc/core_layout.png shows the core and
-doc/filter_response.png the filter response at the four corners on the extracted core, both from
-`make plots`.
+slip caught. Its area figure is 53,899 um^2. The three planted faults of signoff/betal.toml were
+caught: the uncrossed Q cell takes the bandwidth to 204 to 244 MHz, dac[3] and dac[4] swapped
+take the model's error to 14.1 to 17.4 %, and the inverted count compare fails 139 checks of the
+logic bench.
+
+![Filter response](doc/filter_response.png)
+
+![Core layout](doc/core_layout.png)
 
 The calibration oscillation is held by a regulated calibration cell whose amplitude detectors sit
 behind a preamp, and TARGET is computed in betal_cal from the design offset d = -2.75 %, the
 middle of the offsets the startup bench gives on the drawn core over codes and corners, and half a
 mid-range LSB. The headroom bench prints the headroom in each mode and the device that sets it,
-and the cal bench prints the div_clk period spread inside each counting window. In the CI run of
-b5a5898 it is at most 0.77 % at the corners, 1.15 % with the carrier and 1.50 % over the 8
-samples. The largest spreads are in window 2 after a step of eight codes, where the period
-moves by about 1 % early in the window and settles while the count is far from TARGET (sample 4:
-123.6 half-cycles against 143). The crossings of the corners were run once on the schematic and
-are recorded in doc/design_notes.rst.
+and the cal bench prints the div_clk period spread inside each counting window. The crossings of
+the corners were run once on the schematic and are recorded in the design notes (Crossings).
+
+The model (`make records`, commit 0647c27) puts 100 % of 10,000 mismatch draws within 4 % of
+915 MHz after calibration, with a 3-sigma spread of -1.89 to +1.85 % about the mean. Calibrated at
+-40 C or 85 C and then held, the centre stays within 2.75 % of 915 MHz across the temperature
+range. Its noise figure of 33.6 dB at tt agrees with the noise bench's 33.7 dB.
 
 ## Ports
 
@@ -122,6 +130,7 @@ off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signo
 | `make check` | `make`, the tests, then `signoff run` on every configuration in signoff/ |
 | `make tank-tables` | runs the model bench at tt, ss_cold, ss_hot and ff_cold and copies each corner's calibration tank table (frequency against DAC code, TARGET and the code the search lands on) to bench/tank_tables |
 | `make records` | the model records at tt, too long for CI: calibration yield over 10,000 mismatch draws (spreads from 30 seeded samples of the model bench and 10 of the startup bench), the drift after calibrating at -40 C and at 85 C, and the model's noise figure beside the noise bench's; results in build/records (about 14 minutes on 8 cores) |
+| `make datasheet-tables` | writes the datasheet's results table from the last `make check` and its records from the last `make records`, each named by the run given in RESULTS_RUN and RECORDS_RUN |
 | `make plots` | `make records`, then installs matplotlib and draws every committed plot in doc/: the filter response and the centre against code (model and transistors) at the four locked corners, a calibration run at tt, the yield histogram, all on the extracted core, and the core layout rendered by KLayout |
 
 `.ci/run` installs the Python packages and calls `make check`. To work on one bench at one
@@ -131,17 +140,20 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-24 05:15 to 05:41 UTC, commit b5a5898 | 25.8 minutes (build, 52 tests, both `signoff run`s), against the 30 minutes of the plan |
-| cal bench at tt on the extracted core in that run, beside seven other runs | 8.5 minutes |
+| `bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running, 2026-12-24 07:37 to 08:04 UTC, commit a08207f | 27.6 minutes (build, 139 tests, both `signoff run`s), against the 30 minutes of the plan |
+| cal bench at tt on the extracted core in that run, beside seven other runs | 8.1 minutes |
+| flow bench in that run (OpenROAD flow on two cores, then the gate-level run) | 2.1 minutes |
 | cal bench at tt on the extracted core, one thread, beside one other run, the bench of b5a5898 on commit d8ea2da, 05:05 to 05:13 UTC | 7.8 minutes |
-| flow bench alone, `signoff sim signoff/betal.toml flow --corner tt` on commit fc76cdc, two cores, beside other work on the machine, 2026-12-24 06:47 to 06:49 UTC | 2.0 minutes, 122 s of it the flow; the run stops at the gate-level step (design notes, logic flow) |
-| `bash .ci/run` as above on commit c2f2af6 (03:38 to 04:07 UTC) and on d8ea2da (04:33 to 05:04 UTC), both before the cal bench moved to KLU | 28.5 and 31.1 minutes |
+| `make records` on commit 0647c27, beside the rest of `make plots`, 07:12 to 07:26 UTC | 14 minutes |
+| `bash .ci/run` as above on commit b5a5898 (05:15 to 05:41 UTC), before the model, the flow and the new logic bench | 25.8 minutes |
 
-The CI runs ended in SIGNOFF OPEN for signoff/betal.toml (only listed items failed) and SIGNOFF
-PASS for signoff/core.toml. Of the 170 CPU minutes of the run of b5a5898 the 15 cal runs take
-120. The cal bench sets ngspice's xtrtol to 7, since the XSPICE logic would otherwise cut trtol to
-1 for the whole circuit, and it factors the matrix with KLU. Both keep the result at tt and save
-about 30 % of the run (design notes, CI time).
+The CI run of a08207f ended in SIGNOFF OPEN for signoff/betal.toml (only the supply rejection row,
+which is listed, failed) and SIGNOFF PASS for signoff/core.toml. The 15 cal runs take most of
+its CPU time. The cal bench sets ngspice's xtrtol to 7, since the XSPICE logic would otherwise cut
+trtol to 1 for the whole circuit, and it factors the matrix with KLU. Both keep the result at tt
+and save about 30 % of the run (design notes, CI time). A CI run started at the lowest priority
+beside other work timed out three mismatch cal runs at the bench's 20 minutes, so CI needs the
+machine to itself.
 
 ## Layout of the repository
 
@@ -153,7 +165,7 @@ about 30 % of the run (design notes, CI time).
 | rtl/ | betal_cal.sv |
 | flow/ | the OpenROAD flow's configuration of betal_cal, its constraints and the two Tcl steps it adds |
 | bench/ | ngspice testbenches, the d_cosim wrapper, the RTL testbench and reset test, the model's tank tables in tank_tables/ |
-| betal/ | Python: scikit-rf measurements of the filter bench, the model and its bench, the seeded source noise, the finger merge of the extracted core, the plots, the flow bench |
+| betal/ | Python: scikit-rf measurements of the filter bench, the model, its bench, its records and noise figure, the seeded source noise, the finger merge of the extracted core, the plots and the datasheet tables, the flow bench |
 | signoff/ | locked limits, betal.toml and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
-| doc/ | design review, design notes |
+| doc/ | datasheet (with its two generated tables and the plots), design review, design notes |
