@@ -75,33 +75,17 @@ def calibration_run(run_folder, output, note):
     figure.savefig(output, dpi=90, metadata={"Software": "make plots (betal.plots)"})
 
 
-def read_columns(path, names):
-    """Named columns of a whitespace table with a header line."""
-    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-    table = np.array([[float(word) for word in line] for line in lines[1:]])
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header")
-    return {name: table[:, header.index(name)] for name in names}
-
-
 def centre_against_code(run_folders, output, note):
     """Filter centre against DAC code, model and transistors, one pair of traces a corner."""
     figure, (centre_axis, error_axis) = plt.subplots(
         2, 1, figsize=(6, 5.5), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     for corner, folder in run_folders.items():
-        columns = read_columns(Path(folder) / "model_compare.txt",
-                               ["code", "model_mhz", "transistors_mhz", "error_pct"])
-        line, = centre_axis.plot(columns["code"], columns["transistors_mhz"], "o", markersize=3,
+        code, columns = read_wrdata(Path(folder) / "model_compare.txt", scale="code")
+        line, = centre_axis.plot(code, columns["transistors_mhz"], "o", markersize=3,
                                  label=f"{corner}, transistors")
-        centre_axis.plot(columns["code"], columns["model_mhz"], "-", color=line.get_color(),
+        centre_axis.plot(code, columns["model_mhz"], "-", color=line.get_color(),
                          linewidth=0.8, label=f"{corner}, model")
-        error_axis.plot(columns["code"], columns["error_pct"], "-", color=line.get_color())
+        error_axis.plot(code, columns["error_pct"], "-", color=line.get_color())
     centre_axis.axhline(915, color="grey", linewidth=0.5)
     centre_axis.set_ylabel("centre (MHz)")
     centre_axis.legend(fontsize=6, ncol=2)

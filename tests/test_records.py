@@ -2,7 +2,6 @@
 
 import math
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -17,26 +16,17 @@ from tests.test_model import square_law  # noqa: E402
 TARGET = 143
 
 
-def scaled_sample(parameters, dac=1.0, inductance=1.0):
-    return model.scaled(parameters, dac=dac, inductance=inductance)
-
-
 # Spreads
 
-def test_spread_of_known_samples():
+@pytest.mark.parametrize("group, other, step", [("dac_current", "inductance", 0.02),
+                                                 ("inductance", "dac_current", 0.01)])
+def test_spread_of_known_samples_keeps_groups_apart(group, other, step):
     nominal = square_law()
-    samples = [scaled_sample(nominal, dac=scale) for scale in (0.98, 1.0, 1.02)]
+    keyword = records.GROUPS[group]
+    samples = [model.scaled(nominal, **{keyword: 1 + k * step}) for k in (-1, 0, 1)]
     sigma = records.spreads(nominal, samples)
-    assert sigma["dac_current"] == pytest.approx(0.02, rel=1e-9)
-    assert sigma["inductance"] == pytest.approx(0.0, abs=1e-12)
-
-
-def test_spread_keeps_groups_apart():
-    nominal = square_law()
-    samples = [scaled_sample(nominal, inductance=scale) for scale in (0.99, 1.0, 1.01)]
-    sigma = records.spreads(nominal, samples)
-    assert sigma["inductance"] == pytest.approx(0.01, rel=1e-9)
-    assert sigma["dac_current"] == pytest.approx(0.0, abs=1e-12)
+    assert sigma[group] == pytest.approx(step, rel=1e-9)
+    assert sigma[other] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_too_few_samples_fail():
@@ -112,7 +102,7 @@ def test_offset_error_moves_the_calibrated_centre():
 
 def test_drift_runs_at_the_code_found_cold():
     cold = square_law()
-    hot = replace(cold, inductance=tuple(np.multiply(cold.inductance, 1.04)))
+    hot = model.scaled(cold, inductance=1.04)
     code, errors = records.drift({-40.0: cold, 85.0: hot}, -40.0, TARGET)
     assert code == model.search(cold, TARGET)
     # L 4 % higher lowers the centre by about 2 %
