@@ -566,6 +566,17 @@ Guard rings shared between generated cells
    overlap between subcells" errors and mcon spacing errors at the corners. The devices now stand
    0.3 um apart with their own rings, and an n-well fill joins the wells of one row.
 
+Calibration run on the drawn core
+   We read the tank, X, div_clk, DAC code, cal_en and mute of the cal bench at tt from the
+   clean-clone CI run of commit c7a5aea. X came from a scratch copy of the bench that also saves
+   it, with the same result (code 16, 0.68 %). In each of the five windows the tank swings a
+   steady 44 to 49 mV a side, and X swings 1.04 times the tank. The div_clk periods stay within
+   0.28 % of each other, with no short pulse. The counts are 141, 158, 150, 146 and 144 half-cycles
+   against TARGET 143, so only the first trial bit is kept. The swing overshoots at each DAC step
+   and settles before the next window opens. mute rises 120 ns before the first window, and the
+   ring dies within 100 ns of done. At each two-bit DAC step the buffers pass an intermediate code
+   for under 0.1 ns, which is too short to reach the DAC.
+
 Benches and logic
 -----------------
 

@@ -55,7 +55,8 @@ the same day, 16:30 to 17:45 UTC.
      - moderate
      - Every DC current into a tank node mirrors the DAC output: gyrator sources, input tail,
        Q cell and calibration cell all hang on ``vbp``.
-     - the model bench over all 32 codes, not built yet (listed as pending)
+     - model bench over all 32 codes at every corner (project row ``model_agreement``): the
+       model's centre is within 0.23 % of the transistors' (CI run of commit c7a5aea)
    * - 5
      - The DAC range has no margin, and code 31 runs above the sense and counter budgets.
      - moderate
@@ -63,7 +64,8 @@ the same day, 16:30 to 17:45 UTC.
        664 MHz at ff_cold and f(31) is 991 MHz at ss_hot. Sense and div4 work to 1.5 GHz, and
        the counters saturate.
      - startup bench (``div_ratio`` 0.25 at code 31); logic bench (1.5 GHz and 2 GHz tanks);
-       the model bench for f(0) and f(31) at the corners is not built yet
+       model bench on the extracted core: f(0) is at most 640 MHz (ff_cold) and f(31) at least
+       999 MHz (ss_hot) over the five corners (CI run of commit c7a5aea)
    * - 6
      - CI time has no margin: 165 CPU minutes and a trrandom source stepping through the whole
        run.
@@ -76,7 +78,8 @@ the same day, 16:30 to 17:45 UTC.
      - The planted DAC-bit swap can go uncaught when only codes 0, 8, 16, 24 and 31 are compared.
      - moderate
      - Plant the dac[3]/dac[4] swap and compare all 32 codes.
-     - comes with the model bench, not built yet (listed as pending)
+     - planted fault ``dac_swap``, caught by ``model_agreement`` with errors of 14.1 to 17.4 %
+       over the five corners (CI run of commit c7a5aea)
    * - 8
      - A -30 dBm carrier at 910 MHz present at reset release injects about 10 uA a side and can
        pull a trial oscillation by up to 70 MHz, so the filter ends 5.5 % high with ``cal_fail``
@@ -127,7 +130,8 @@ the same day, 16:30 to 17:45 UTC.
      - serious
      - TARGET is raised by h = 0.73 %, half the step from code 16 to 17. The two counters keep
        their own window synchronisers, so the sum can be odd.
-     - cal bench at ff_cold (code 12); the RTL bench around a tank model
+     - cal bench at ff_cold (code 12); the RTL bench around the model's tank tables at the four
+       locked corners
    * - 13
      - Tails without headroom at 1.62 V (Q-cell tail -121 mV at ss_hot).
      - serious
@@ -161,6 +165,7 @@ the same day, 16:30 to 17:45 UTC.
    * - 17
      - The plot generator needed a package that nothing installed.
      - minor
-     - ``make plots`` installs matplotlib and draws every committed PNG: the filter response at
-       the four corners on the extracted core and the core layout, rendered by KLayout.
+     - ``make plots`` installs matplotlib and draws every committed PNG: the filter response and
+       the centre against code at the four corners on the extracted core, a calibration run at
+       tt, the model's yield histogram and the core layout, rendered by KLayout.
      - ``make plots`` in a clean clone
