@@ -142,6 +142,7 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 |---|---|
 | `bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running, 2026-12-24 07:37 to 08:04 UTC, commit a08207f | 27.6 minutes (build, 139 tests, both `signoff run`s), against the 30 minutes of the plan |
 | `bash .ci/run` as above on commit c7a5aea, which differs from a08207f only in docs, tests and a pending reason, 2026-12-24 08:33 to 09:00 UTC | 26.7 minutes (146 tests), with the same verdicts |
+| `bash .ci/run` as above on commit 336e345, again docs and tests only, 2026-12-24 09:30 to 10:01 UTC | 30.6 minutes, over the plan's 30, with the same verdicts and the same worst supply rejection (26.1 dB); its cal runs took 8.3 to 10.7 minutes each against 8.1 at tt in the run of a08207f |
 | cal bench at tt on the extracted core in that run, beside seven other runs | 8.1 minutes |
 | flow bench in that run (OpenROAD flow on two cores, then the gate-level run) | 2.1 minutes |
 | cal bench at tt on the extracted core, one thread, beside one other run, the bench of b5a5898 on commit d8ea2da, 05:05 to 05:13 UTC | 7.8 minutes |
