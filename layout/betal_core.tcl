@@ -99,6 +99,28 @@ proc core_side {inst port rail} {
     core_stack $rail $py 2 3
 }
 
+# MOS capacitor: every strip up to the top guard ring, the ring to the supply rail and the gate
+# bar to the bias rail, both on met2; side -1 takes the left channel
+proc core_bypass {name type nf x y side bias supply} {
+    global gyrator_dev
+    gyrator_device $name $type 5 1 $nf $x $y 0 1 viagb 0 viagt 100 viagl 0 viagr 0
+    set ring [expr {$y + [lindex $gyrator_dev($name) 7] - 0.3}]
+    gyrator_extend $name 0 $ring
+    gyrator_extend $name 1 $ring
+    lassign [gyrator_gate $name bottom] gy gx0 gx1
+    set gx [expr {$side < 0 ? $gx0 : $gx1 - 0.46}]
+    set yg [expr {$y - 0.6}]
+    core_paint metal1 $gx [expr {$yg - 0.19}] [expr {$gx + 0.46}] $gy
+    core_stack [expr {$gx + 0.23}] $yg 1 2
+    core_wire metal2 [expr {$gx + 0.23}] $yg $bias $yg
+    core_stack $bias $yg 2 3
+    set strip [expr {$side < 0 ? 0 : $nf}]
+    lassign [gyrator_strip $name $strip] rx
+    core_stack $rx $ring 1 2
+    core_wire metal2 $rx $ring $supply $ring
+    core_stack $supply $ring 2 3
+}
+
 proc draw_betal_core {} {
     draw_gyrator
     draw_dac
@@ -236,6 +258,20 @@ proc draw_betal_core {} {
         core_stack $px $py 2 3
         core_rail $px $py [expr {$yqtop + 5.0}]
         core_label $q $px [expr {$yqtop + 5.0}] metal3
+    }
+
+    # supply bypass beside the Q cell, outer edges 2 um in from the channels
+    set outer [expr {[lindex [core_size qcell] 0]/2 + 2.0 + 1.67 + 16*1.29}]
+    foreach side {-1 1} tag {p n} channel {left right} {
+        set y [expr {$yq + 1.2}]
+        foreach {name type nf bias supply} [list cbp${tag}0 pfet 16 vbp vdd cbp${tag}1 pfet 16 vbp vdd \
+                ccg$tag nfet 13 vbcg vss] {
+            set width [expr {1.67 + $nf*1.29}]
+            set x [expr {$side < 0 ? -$outer : $outer - $width}]
+            core_bypass $name $type $nf $x $y $side [dict get [set $channel] $bias] \
+                [dict get [set $channel] $supply]
+            set y [expr {$y + [lindex $::gyrator_dev($name) 7] + 1.6}]
+        }
     }
 
     save betal_core

@@ -442,6 +442,22 @@ proc calcell_port {name x1 y1 x2 y2} {
     port make
 }
 
+# Track slots of a channel, bottom up. The two gate nets of the switched loads share one slot,
+# each on its own half, with two empty slots either side, so the tank halves see equal couplings.
+proc calcell_slots {nets} {
+    set slots {}
+    set pair [expr {[lsearch $nets gmn] >= 0 && [lsearch $nets gmp] >= 0}]
+    foreach n $nets {
+        if {$pair && $n eq "gmp"} continue
+        if {$pair && $n eq "gmn"} {
+            lappend slots {} {} {gmn gmp} {} {}
+        } else {
+            lappend slots [list $n]
+        }
+    }
+    return $slots
+}
+
 proc draw_calcell {} {
     global calcell_pins
     set calcell_pins {}
@@ -553,27 +569,39 @@ proc draw_calcell {} {
     set ybase [expr {$yres + 46.5}]
     foreach h {C2l C2u} {
         set y [expr {$ybase + 0.5}]
-        foreach n $nets($h) {set track($h,$n) $y; set y [expr {$y + $pitch}]}
+        foreach slot [calcell_slots $nets($h)] {
+            foreach n $slot {set track($h,$n) $y}
+            set y [expr {$y + $pitch}]
+        }
         set ybase [expr {$y + 0.4}]
     }
     set yrowb [expr {$ybase + 0.6}]
     set ybase [expr {$yrowb + 10.6}]
     foreach h {C1l C1u} {
         set y [expr {$ybase + 0.5}]
-        foreach n $nets($h) {set track($h,$n) $y; set y [expr {$y + $pitch}]}
+        foreach slot [calcell_slots $nets($h)] {
+            foreach n $slot {set track($h,$n) $y}
+            set y [expr {$y + $pitch}]
+        }
         set ybase [expr {$y + 0.4}]
     }
     set yrowa [expr {$ybase + 0.6}]
     set ytrans [expr {$yrowa + 11.0}]
     set ybase [expr {$yrowa + 11.6}]
     set y [expr {$ybase + 0.5}]
-    foreach n $nets(C0l) {set track(C0l,$n) $y; set y [expr {$y + $pitch}]}
+    foreach slot [calcell_slots $nets(C0l)] {
+        foreach n $slot {set track(C0l,$n) $y}
+        set y [expr {$y + $pitch}]
+    }
     set y [expr {$y + 0.4}]
     set track(C0b,tankn) $y
     set y [expr {$y + $pitch}]
     set track(C0b,tankp) $y
     set y [expr {$y + 0.4 + $pitch}]
-    foreach n $nets(C0u) {set track(C0u,$n) $y; set y [expr {$y + $pitch}]}
+    foreach slot [calcell_slots $nets(C0u)] {
+        foreach n $slot {set track(C0u,$n) $y}
+        set y [expr {$y + $pitch}]
+    }
     set ymim [expr {$y + 4.5}]
     set ytop [expr {$ymim + 10.4 + 3.0}]
 
@@ -672,9 +700,15 @@ proc draw_calcell {} {
     # margin riser slots
     if {-$xmin > $xmax} {set xmax [expr {-$xmin}]} else {set xmin [expr {-$xmax}]}
     set slot 0
-    foreach n $left_nets {set xriser($n) [expr {$xmin - 1.0 - $slot * 0.8}]; incr slot}
+    foreach n $left_nets {
+        set xriser($n) [expr {$xmin - 1.0 - $slot * 0.8}]
+        incr slot [expr {$n eq "gmp" ? 3 : 1}]
+    }
     set slot 0
-    foreach n $right_nets {set xriser($n) [expr {$xmax + 1.0 + $slot * 0.8}]; incr slot}
+    foreach n $right_nets {
+        set xriser($n) [expr {$xmax + 1.0 + $slot * 0.8}]
+        incr slot [expr {$n eq "gmn" ? 3 : 1}]
+    }
 
     # verticals from the pins to their tracks
     foreach p $calcell_pins {
