@@ -241,6 +241,57 @@ Swing collapses after a large DAC step (open)
    count error is about 0.2 %, far from a decision at that step, but a faster loop or a longer
    settle would be needed before the first bits are trusted near a boundary.
 
+Tracking pair in place of the switched capacitors (swing attempt 4, open)
+   On the drawn core the swing runs from 22.7 mV (ff_cold, code 0) to 67.8 mV (ff_hot, code 31).
+   The open entry above proposed a cross pair whose capacitance tracks the switched compensation,
+   and we tried it in scratch copies of the startup bench on the extracted core at codes 0 and
+   31, with the new devices added to the netlist without wiring. KMP, KMN and their MIMs were
+   taken out, and a copy of MX and MY with its gates on the tank, its drains on vss and a tail of
+   half the width of MT was switched on in filter mode only. At the four corners where the swing
+   stayed put the offset rose by 0.19 to 0.67 %, hot and cold alike, and at ff_cold, where the
+   swing grew by 3 to 4 mV, by 0.08 and 0.15 %. The pair moves the level and leaves the spread
+   that the swing steers, and ss_hot code 31 ended 1.36 % from d. Start-up stayed under 36 ns.
+   The design is left as it was.
+
+   The offset at zero swing hardly moves with temperature, so the swing has no temperature slope
+   of the compensation to undo. We took it from AC runs of the same core with the steering gate
+   forced to the edge of oscillation, as the frequency at which the tank admittance turns real
+   against the filter-mode centre. It is -0.74 to -1.01 % at code 0 and -0.34 to -0.58 % at code
+   31 at every corner. The intercepts of the a - k A^2 fits in offset attempt 4 came from the
+   curvature of the offset against swing, not from the zero-swing offset. At ff_hot code 31 the
+   offset falls only 0.9 % between zero and 49 mV and then 1.4 % more by 68 mV. The rest of d
+   must come from the swing, and the swing that puts each point on d runs from 23 mV (ss_cold,
+   code 0) to about 74 mV (ss_hot, code 31), which is about what the loop gives now. The hot
+   corners at code 31 come within 1 % of d only above 56 mV (ff_hot) and 59 mV (ss_hot), and at
+   40 mV they would sit about 2 % above it.
+
+   ========= ============ ============= ============= ============ ==========
+   corner    swing (mV)   offset (%)    with the      zero swing   swing for
+                                        pair (%)      (%)          d (mV)
+   ========= ============ ============= ============= ============ ==========
+   tt        34.6, 52.5   -3.02, -2.96  -2.61, -2.30  -0.78, -0.34 32, 50
+   ss_cold   26.6, 42.8   -3.20, -3.59  -3.00, -3.36  -1.01, -0.58 23, 36
+   ss_hot    39.0, 60.8   -2.10, -1.89  -1.85, -1.39  -0.75, -0.35 46, 74
+   ff_cold   22.7, 33.5   -2.52, -2.27  -2.44, -2.12  -0.89, -0.38 25, 40
+   ff_hot    42.6, 67.8   -2.62, -2.68  -2.37, -2.20  -0.74, -0.37 44, 69
+   ========= ============ ============= ============= ============ ==========
+
+   Each cell gives code 0, then code 31. The swing and offset columns are the drawn core as it
+   stands (``signoff sim`` at ff_cold and ff_hot, scratch copies of the bench deck run at codes 0
+   and 31 at the others). The swing for d comes from a second run of each corner with the
+   detector reference cut from 63 to 55 units, which lowers the swing by 15 to 28 %. Figures
+   above the larger of the two swings (ss_hot, ff_hot and ff_cold) are extrapolated.
+
+   With these curves both budgets can only be met together if calibration mode carries more tank
+   capacitance than filter mode. With the switched capacitors reversed, inverted in calibration
+   only, every offset moved by -1.34 to -1.39 % (ff_hot and ss_cold). Then 40 mV holds both hot
+   corners at code 31, but code 0 must swing between 20 mV and about 20.6 mV at ss_cold and
+   21.2 mV at ff_cold, and the loop's ratio of ff_hot code 31 to ff_cold code 0 must fall from
+   about 3 to under 2. The reference cut to 55 units gives 2.5. With the preamp loads halved as
+   well the ratio came to 2.0, but the offsets moved by up to 12 %, so the loop would need a rework
+   of its own, and even then both budgets would be met only at their edges. The scratch decks were
+   not kept.
+
 Sense and divider
 -----------------
 
