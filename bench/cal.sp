@@ -20,8 +20,10 @@ vdd vdd 0 {vdd}
 biref vdd iref i={iref_scale}*10u*(temper+273.15)/300.15
 rref vdd iref 10meg
 
-* 50 MHz clock and reset through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+* 50 MHz clock and reset through 50 ohm. The clock is a smooth source with 0.35 ns edges, first
+* rising at 10 ns, because ngspice stopped with "Timestep too small" at the corners of a pulse
+* source in some runs at ff_cold; a smooth source sets no breakpoints.
+bclk clk_src 0 v={vdd}/2*(1+tanh(20*sin(2*pi*50e6*(time-10n))))
 rclk clk_src clk 50
 vrst rst_src 0 pulse(0 {vdd} 100n 100p 100p 1 2)
 rrst rst_src rst_n 50

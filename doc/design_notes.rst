@@ -242,7 +242,8 @@ Swing collapses after a large DAC step (open)
    settle would be needed before the first bits are trusted near a boundary.
 
 Tracking pair in place of the switched capacitors (swing attempt 4, open)
-   On the drawn core the swing runs from 22.7 mV (ff_cold, code 0) to 67.8 mV (ff_hot, code 31).
+   On the drawn core of commit de8018d, before the supply bypass, the swing runs from 22.7 mV
+   (ff_cold, code 0) to 67.8 mV (ff_hot, code 31).
    The open entry above proposed a cross pair whose capacitance tracks the switched compensation,
    and we tried it in scratch copies of the startup bench on the extracted core at codes 0 and
    31, with the new devices added to the netlist without wiring. KMP, KMN and their MIMs were
@@ -415,6 +416,29 @@ Noise figure of the gyrator (open, stretch row)
    compression caps gm_in. Reaching 15 dB needs M1's term about 60 times smaller, which means
    taking the gm1 loss off the tank, a different circuit.
 
+   Attempt 3 raised the input pair's transconductance and left the core as drawn. Scratch copies
+   of the gm netlist were run through the noise, filter and compression benches at tt with the
+   extracted core of commit de8018d. The pair and its mute dummies were doubled in width, the
+   tail mirror was doubled, then both were doubled, and then both were made 2.5 times larger.
+
+   ======================== ======= ====== ======= ======= ======== ======== ===========
+   gm netlist               gm_in   NF dB  G_x     gain dB BW MHz   S11 dB   P1dB dBm
+   ======================== ======= ====== ======= ======= ======== ======== ===========
+   pair 55 um, tail 144 um  1.59 mS 33.7   7.45    12.0    89.9     -34.7    -25.8
+   pair 110 um              2.06 mS 31.6   7.59    13.9    91.4     -28.9    -27.5
+   tail 288 um              2.22 mS 31.2   8.03    14.2    96.7     -34.2    -27.7
+   pair 110, tail 288 um    3.06 mS 28.7   8.17    16.4    100.0    -28.2    -29.3
+   pair 165, tail 360 um    4.07 mS 26.6   8.57    18.0    105.5    -24.4    -30.5
+   ======================== ======= ====== ======= ======= ======== ======== ===========
+
+   The two M1 devices stayed at 66 % of the output noise in every run. The figure fell only
+   because the gain rose, by about 1.5 dB for each dB of P1dB, which puts it near 27.5 dB with
+   compression at its -30 dBm limit. By the same trend, 15 dB would need P1dB near -38 dBm. The
+   pair's drain current lands on the tank, so a larger tail moves the trim code down and widens
+   the band. With both doubled, the filter bench gave 121.4 MHz at ff_hot, over the 120 MHz
+   limit, against 111.9 MHz with the committed gm. The wider pair alone bought 2.1 dB for 1.7 dB
+   of P1dB, 113.6 MHz at ff_hot and an S11 of -28.9 dB at tt, so gm was left as it is.
+
 Cascode of the X source passes its own noise at RF
    In the first cut the X-source cascode gave 49 nV/rtHz at the output against 64 nV/rtHz from
    the device below it. The capacitance on the node between them lets the cascode's channel noise
@@ -522,17 +546,54 @@ Bandwidth at ff_hot on the drawn core
    core also trims ss_hot at 22, one code above the scratch netlist because of the added unit's
    wiring, and M10 keeps 153.1 mV there (CI run of commit c2f2af6).
 
-Supply rejection on the extracted core (open)
-   The worst of 30 mismatch samples at tt is 25.7 dB (9 under 30 dB), against 40 dB on the
+Supply rejection on the extracted core (attempts 1 to 3)
+   The worst of 30 mismatch samples at tt was 25.7 dB (9 under 30 dB), against 40 dB on the
    schematic. Attempt 1 removed in a scratch netlist the 1.9 fF by which tankp couples more to
    vdd than tankn, and gave 24.7 dB, so the loss comes with the mismatch draw. The drawn rails
    give vbp 88 fF to vss and 36 fF to vdd, so at 915 MHz vbp no longer follows vdd and the PMOS
    sources see the supply on their gates. Attempt 2, 1 pF from vbp to vdd in a scratch netlist,
-   gave 29.1 dB (3 samples under 30 dB). Attempt 3, 1 pF more from vbcasp to vdd, gave 24.5 dB,
-   so the cascode gate's coupling to vss was offsetting part of it. Both ran at tt with 30
-   samples beside a clean-clone CI run. The path needs a balance of the bias lines' references
-   that is not yet worked out. With the Q cell's two always-on units the worst sample is 26.1 dB
-   and 3 samples are under 30 dB (CI run of commit c2f2af6).
+   gave 29.1 dB (3 samples under 30 dB). Attempt 3, 1 pF more from vbcasp to vdd, gave 24.5 dB.
+   Both ran at tt with 30 samples beside a clean-clone CI run. With the Q cell's two always-on
+   units the worst sample was 26.1 dB (CI run of commit c2f2af6).
+
+Supply path into the tank's common mode
+   A scratch copy of the supply deck at tt, code 16, prints each bias line's ripple and the
+   tank's common-mode gain, which was -9.3 dB. vbp moved 0.17 V against vdd, vbcg 0.17 V against
+   vss and vbcasp 0.57 V against vdd for each volt of supply. We then held the tank nodes at AC
+   ground and read the supply current through every element on tankp, so that each path's
+   share adds up (0.44 mA/V in all). The gyrator's M2 gave 0.60 mA/V, the input pair 0.24 mA/V,
+   the tank source's cascode 0.14 mA/V and the calibration cell's steering pair 0.11 mA/V, at
+   different phases. M2 carries the supply current that reaches X through M3's drain and gate
+   capacitance and X's wiring to vdd and xgate, about 55 uA/V (10 fF), which G_x multiplies.
+   With vbp, vbcg, vbn and xgate all held for AC by 1 nF, the common-mode gain was still
+   -11 dB, so the X path is the largest and it is not a bias line. Holding vbcasp to vdd raised
+   the M2 share to 0.72 mA/V, which is why attempt 3 made things worse.
+
+Partial bypass of vbp and vbcg (attempt 4)
+   The ripple left on vbp and vbcg opposes the X path, so a full bypass of both lines is worse
+   than a partial one. Ideal capacitors were scanned in the scratch deck at the four locked
+   corners, ff_hot and the five crossings. 2 pF from vbp to vdd with 1 pF from vbcg to vss gave
+   a common-mode gain of -27.4 dB or lower at all ten, where 2 pF on both gave -21 to -24 dB and
+   1 nF on both -11 dB. The ratio holds over the corners because both ripples are capacitive
+   dividers of the same wiring. The core now has two 80/1 um PMOS capacitors a side on vbp and a
+   65/1 um NMOS capacitor a side on vbcg, left and right of the Q cell beside the channels. A
+   1 um gate keeps the channel's RC corner near 5 GHz. On the extracted core the common-mode
+   gain is -26.7 dB (sf) to -32.9 dB (ff_cold), but the worst of 30 samples at tt was still
+   33.9 dB and the nominal rejection only 35.0 to 39.3 dB (supply bench on a workspace build of
+   the core before the change below, which was not committed, nominal runs at ten corners).
+
+Switched-load gate tracks beside different nets
+   With the common mode this low, the two tank nodes were still fed unequally. The gates of the
+   calibration cell's switched loads (gmn, gmp) sit behind 100 fF from the tank, and their
+   channel tracks had different neighbours. gmn had 13.5 fF to calb, which sits at vdd in filter
+   mode, and 7.8 fF to r0, against 1.0 fF and nothing for gmp. Deleting those couplings in a
+   scratch netlist took the nominal rejection from 36.7 to 53 dB. The two nets now share one
+   track slot in each channel, each on its own half, with two empty slots either side, and each
+   margin riser has an empty slot beside it. The core grew from 53,899 to 54,960 um^2. The
+   nominal rejection is now 44.6 to 47.9 dB over the ten corners, the worst of 30 samples at tt
+   36.6 dB and at sf 34.4 dB, and the common-mode gain -27.7 to -35.4 dB (supply bench, commit
+   43cf8df). tankp still has 1.8 fF more to vdd than tankn, which is mostly offset by 1.4 fF
+   more from tankn to the calibration cell's mirror gate, which follows vdd.
 
 Kick capacitor diluted by the drawn steering gate
    The steering gate carries 70 fF of wiring in the drawn cell, so the 5 x 5 um kick capacitor no
