@@ -16,7 +16,7 @@ temperature of the moment, and a receiver designer only has to release reset and
 .. image:: core_layout.png
    :width: 60 %
 
-The drawn core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC), 53,899 um^2,
+The drawn core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC), 54,960 um^2,
 rendered by KLayout from the layout that ``make`` draws.
 
 Ports
@@ -72,7 +72,7 @@ done           1                 cal_en and mute low, q = q_code, done high
 =============  ================  ==============================================================
 
 TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, which is 143. Here 146.4 is the
-count of a 915 MHz tank, d = -2.75 % is the design offset of the calibration oscillation below
+count of a 915 MHz tank, d = -2.57 % is the design offset of the calibration oscillation below
 the filter-mode centre at the same code, and h = 0.73 % is half the step from code 16 to 17. The
 calibration cell regulates the oscillation to a few tens of millivolts and switches the same
 capacitance onto the tank in both modes, so d stays within 1 % of its design value at every code
@@ -104,11 +104,13 @@ no periodic noise analysis.
 Gain and S11 at Q code 4 and the trim code, at the four locked corners, from the filter bench on
 the extracted core in ``make plots`` on commit 0647c27.
 
-Supply rejection misses its limit. Its worst mismatch sample at the typical corner gives 26.1 dB
-against 30 dB, and the schematic gave 40 dB. The drawn bias lines tie vbp more to vss than to vdd,
-so supply ripple reaches the PMOS sources. Three attempts are recorded in the design notes. The
-noise figure is a stretch row and misses by far: the gain from a noise current at X to the tank,
-G_x, ties the noise of M1 to Q0 in this gyrator (see Model below).
+Supply rejection holds its limit with margin. Its worst mismatch sample at the typical corner
+gives 36.6 dB against 30 dB, and the tank's common-mode gain from vdd is about -29 dB. The supply
+reaches X through the X source's own capacitance, where G_x amplifies it, so vbp and vbcg carry
+partial bypass capacitors whose remaining ripple cancels most of that path, and the calibration
+cell gives both tank nodes the same couplings to the supply. The noise figure is a stretch row
+and misses by far: the gain from a noise current at X to the tank, G_x, ties the noise of M1 to
+Q0 in this gyrator (see Model below).
 
 Model
 -----

@@ -119,6 +119,21 @@ Higher Q0 at ss_cold
    8.9, r at Q code 7 from 0.70 to 0.78 and the step decay ratio from 0.26 to 0.34 (step bench,
    ss_cold, 10 samples), still inside the 0.5 limit.
 
+Headroom and bandwidth margins (open)
+   After the supply work the least headroom is 159.4 mV at ss_hot, in M10 under the X source's
+   diode at trim code 21, and 162.7 mV at ss_cold, in the input pair's tail (headroom bench,
+   workspace ``signoff run`` of commit 0a0a057). Both are under 165 mV, 10 % above the 150 mV
+   row. M10 sits under a PMOS diode whose Vsg grows with the code, so a wider M9 and M10 at the
+   same length would lower its Vdsat. In the drawn gyrator that means more fingers, because a
+   wider finger does not fit the bottom row, and with nf = 3 or 4 the second drain strip needs a
+   strap the script does not draw yet. The input tail belongs to gm, which is not drawn yet, so
+   its width can grow when it is. The bandwidth at ff_hot is 111.9 MHz against 120 MHz, so it
+   keeps 6.7 % and not 10 %. Q0 is lowest there (5.2), and the ways to raise Q at code 4 move
+   other rows toward their limits. Four always-on Q-cell units left M10 153 mV at ss_hot and
+   took the offset there past 1 % (Core layout, bandwidth at ff_hot on the drawn core), and d now
+   has only 0.07 % to spare at both ends of its range, so a Q-cell change would also need d set
+   again over the corners and crossings.
+
 Compression just under the stretch limit (open, attempt 1)
    With the tank level from the M2 replica, M2's output conductance fell and the gain at tt rose
    from 13.4 to 13.7 dB, so the input 1 dB compression point moved from -29.7 to -30.08 dBm
@@ -492,6 +507,35 @@ fs             14      13.5     72.3       -34.6      231 mV     34 ns     0.24 
 The swing at ff -40 C with passives high is 16.6 mV at code 0, under the 20 mV of the plan (see
 the open entry on the swing above).
 
+On the drawn core the crossings were run once more after the supply work, with the same scratch
+configuration: the filter, headroom, startup, step and supply benches at the five crossings on
+commit 0a0a057, the cal bench at each, and 8 mismatch samples of the cal bench at both cold
+crossings. ff_hot comes from the workspace ``signoff run`` of the same commit and a supply run
+with 30 samples. Every run completed. Only the offset row missed, 1.11 % at ss, 85 C, 1.62 V with
+passives low against d = -2.75 %, and it was mended by recentring d (Core layout, design offset
+after the supply bypass). The offset error below is from the same runs' offsets against the new
+d = -2.57 %. The supply column is the worst of 30 samples and the centre column is the nominal
+run, with the range over the 8 samples where they were run.
+
+============== ===== ======= ====== ====== ======== ======== ====== ======== ==================
+crossing       trim  gain    BW     S11    headroom start-up offset supply   centre
+                     dB      MHz    dB     mV       ns       error  dB       %
+============== ===== ======= ====== ====== ======== ======== ====== ======== ==================
+ff_hot         18    10.2    111.9  -22.3  171.4    26.7     0.09   35.7     0.93
+ss_cold, low   19    14.2    72.2   -21.4  169.2    13.9     0.75   33.3     0.14 (0.54 to 2.91)
+ss_hot, low    20    12.5    89.1   -23.5  165.7    21.0     0.93   36.1     0.25
+ff_cold, high  14    11.4    94.0   -24.6  229.3    9.7      0.20   33.3     0.26 (0.19 to 1.59)
+sf             16    12.3    88.5   -34.7  182.9    12.8     0.26   34.4     0.23
+fs             16    11.8    90.7   -34.8  227.3    15.9     0.10   38.2     0.32
+============== ===== ======= ====== ====== ======== ======== ====== ======== ==================
+
+The step decay stays at most 0.073 over the 10 samples at each crossing. At ff, -40 C, 1.98 V
+with passives high the second window's div_clk periods spread by up to 1.28 % in 7 of the 9
+runs, the swing settling after the step from code 16 to 8. That count is far below TARGET, so
+the decision does not change, and the other windows spread by at most 0.28 %. The calibration
+tank swings 21.7 mV (ff, -40 C, 1.98 V, passives high, code 0) to 58.0 mV (ss, 85 C, 1.62 V,
+passives low, code 31) at the crossings.
+
 Core layout
 -----------
 
@@ -530,6 +574,15 @@ Design offset on the drawn core
    calibration is within 1.87 % at every corner and 0.81 % over the 8 samples (CI run of commit
    c2f2af6). Before the Q-cell change below the range was -3.68 to -1.95 % and d was -2.8 %,
    with the same TARGET.
+
+Design offset after the supply bypass
+   With the bypass capacitors and the new gate tracks, the startup bench gives offsets from
+   -3.50 % (ss_cold, code 31) to -1.82 % (ss_hot, code 31) at the locked corners and up to
+   -1.64 % at ss, 85 C, 1.62 V with passives low (code 31), where d = -2.75 % left 1.11 % and
+   missed the offset row. d is now -2.57 %, the middle of the offsets over the corners and their
+   crossings, so every code, corner and crossing lies within 0.93 % of it. TARGET stays 143,
+   since 146.4 x (1 + d) x (1 + h) is 143.7, and the tank tables of the logic bench were made
+   again with `make tank-tables`. The margin is thin at both ends, ss_cold and that crossing.
 
 Bandwidth at ff_hot on the drawn core
    With the second cut of the calibration cell the bandwidth reached 100.6 MHz at tt and
@@ -689,6 +742,15 @@ Calibration run on the drawn core
    ring dies within 100 ns of done. At each two-bit DAC step the buffers pass an intermediate code
    for under 0.1 ns, which is too short to reach the DAC.
 
+Calibration run after the supply work
+   We read the tank, X, div_clk, DAC code, cal_en and mute of the cal bench at tt on commit
+   0a0a057, from a scratch copy of the workspace run that also saves X, with the same result
+   (code 16, 0.08 %). cal_en rises at 151 ns and mute at 270 ns, 120 ns before the first window.
+   In the five windows (codes 16, 24, 20, 18 and 17) the tank swings a steady 44 to 49 mV a side,
+   with under 1.2 mV between the start and the end of a window, and X swings 1.04 to 1.06 times
+   the tank. The div_clk periods in each window spread by 0.10 to 0.30 %. Only the first trial
+   bit is kept. mute and cal_en fall with done at 2.45 us, and the ring is gone 50 ns later.
+
 Benches and logic
 -----------------
 
@@ -697,6 +759,19 @@ Repeated breakpoint voided a mismatch sample
    three times in sample 6's div_clk file, and the cal post script refused the file because time
    did not increase. Transient reads now keep the last of a repeated time and still refuse time
    that goes back; the sample then reads 0.17 %.
+
+Calibration runs stopped at the corners of the clock pulse
+   At ff, -40 C, 1.98 V with passives high, 3 of 8 mismatch runs of the cal bench on the drawn
+   core stopped with "Timestep too small" at 1.31 us. After the supply bypass, sample 1 there
+   stopped at 1.68 us and the nominal run at ff_cold at 0.96 us (commit 43cf8df). Every stop fell
+   on a corner of the 50 MHz pulse source, and ngspice named a node of the input network as the
+   trouble. Scratch copies of the two run folders stopped at the same time with ``itl4=100`` and
+   without KLU, and with 300 ps edges the stop moved to a later clock corner. Gear integration
+   and a trtol of 1 both let the runs finish, but they leave the step control of the startup
+   bench, which gives d, and the ff_cold centre then read 1.29 % and 1.52 % off against 0.70 %
+   with the source below. The clock is now a smooth source, vdd/2 (1 + tanh(20 sin(2 pi 50 MHz
+   (t - 10 ns)))), with 0.35 ns edges through the same 50 ohm, so it sets no breakpoints. Both
+   runs then finished on code 13, at 0.70 % (ff_cold) and 0.19 % (the sample).
 
 Vectors lost between analyses
    In ngspice control scripts a vector made by ``let`` belongs to the plot of the last analysis,

@@ -1,14 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification
-and the plan and who worked concrete cases by hand. A second reading of the plan added the
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and
+the plan and who worked concrete cases by hand. A second reading of the plan added the
 injection-lock case (row 8). The first transistor cut was then run at the corners, at crossings and
-over mismatch samples, and a revision of the plan was read again; rows 9 to 17 are its findings. This page keeps each finding with the run in this
-project that covers it. Figures are from the schematic at the typical corner, from the runs named
-in the last column, from the ``signoff run`` of this configuration on 2026-12-23 (09:49 to 10:10 UTC, commit 0b58361), unless the
-row says otherwise. Rows 10, 11, 13 and 15 give the bench runs of commits efb2760 and 912e8d2 on
-the same day, 16:30 to 17:45 UTC.
+over mismatch samples, and a revision of the plan was read again; rows 9 to 17 are its findings. The
+drawn core was then measured in CI, at six crossings and with a deck that prints each bias line's
+ripple, and the plan's later part was read once more; rows 18 to 23 are the findings that concern
+the specification's rows. The findings on power-down, retuning and the 868 MHz band come with those
+modes. This page keeps each finding with the run in this project that covers it. Figures are from
+the schematic at the typical corner, from the runs named in the last column, from the
+``signoff run`` of this configuration on 2026-12-23 (09:49 to 10:10 UTC, commit 0b58361), unless the
+row says otherwise. Rows 10, 11, 13 and 15 give the bench runs of commits efb2760 and 912e8d2 on the
+same day, 16:30 to 17:45 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +173,55 @@ the same day, 16:30 to 17:45 UTC.
        the centre against code at the four corners on the extracted core, a calibration run at
        tt, the model's yield histogram and the core layout, rendered by KLayout.
      - ``make plots`` in a clean clone
+   * - 18
+     - The supply reaches the tank's common mode and the two sides' mismatch turns it
+       differential: 26.1 dB in the worst of 30 samples at tt on the extracted core, with a
+       common-mode gain of -9.3 dB from vdd to the tank.
+     - serious
+     - Each path was measured as the supply current it drives into a tank node held at AC
+       ground. The largest is the supply current that reaches X through M3 and its wiring,
+       which G_x multiplies. vbp and vbcg now carry 2 and 1 pF of MOS bypass beside the Q cell,
+       a ratio whose residual ripple cancels most of the X path, and the calibration cell's
+       switched-load gate tracks share their slots so both tank nodes see the same couplings.
+       The common-mode gain is -27.5 to -38.7 dB and the worst of 30 samples at least 32.9 dB
+       at every locked corner, ff_hot and crossing, 36.6 dB at tt (supply bench, commit
+       0a0a057).
+     - supply bench (``rejection_db`` beside ``common_mode_db``, at the code found by its own
+       trim search), row ``supply_rejection`` at tt; the crossing runs (design notes, crossings)
+   * - 19
+     - The planned supply fix was already measured to fail: vbp and vbcasp both bypassed to
+       vdd gave 24.5 dB.
+     - serious
+     - vbcasp is not bypassed, since holding it to vdd raised the X path's share from 0.60 to
+       0.72 mA/V. A full bypass of vbp and vbcg together is worse than a partial one (-11 dB of
+       common-mode gain), so their sizes come from a scan at the ten corners and crossings.
+     - the breakdown and scan runs in the design notes (supply path, partial bypass); row
+       ``supply_rejection``
+   * - 20
+     - An RC filter on the analog supply would take the headroom under 150 mV at ss_hot.
+     - serious
+     - No RC filter. The supply paths are cut at their sources, so no device loses headroom:
+       at least 159.4 mV at the locked corners and 165.7 mV at the crossings.
+     - headroom bench (project row ``headroom``) at every corner and crossing
+   * - 21
+     - The time budget had been raised past the specification's 30 minutes.
+     - moderate
+     - CI aims at 30 minutes and stays under 35 on 8 cores.
+     - the clean-clone CI runs in the README's run-time table
+   * - 22
+     - The offset left its 1 % band at ss, 85 C, 1.62 V with passives low (1.04 %, then
+       1.11 % after the supply bypass).
+     - moderate
+     - d is set again to -2.57 %, the middle of the offsets over the locked corners and the
+       crossings, and TARGET stays 143. Every code, corner and crossing then lies within
+       0.93 % of d.
+     - startup bench ``offset_error_pct`` (project row ``offset_error``) at every corner; the
+       crossing run
+   * - 23
+     - Calibration runs stopped with "Timestep too small" at ff, -40 C, 1.98 V with passives
+       high, so the centre was not measured there.
+     - moderate
+     - The stops fell on the corners of the clock's pulse source. The cal bench's clock is now a
+       smooth 0.35 ns source through 50 ohm, which sets no breakpoints.
+     - cal bench at every corner; the crossing run with 8 mismatch samples at both cold
+       crossings, every run completed
