@@ -162,6 +162,7 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 | `make records` on commit 0647c27, beside the rest of `make plots`, 07:12 to 07:26 UTC | 14 minutes |
 | `bash .ci/run` as above on commit b5a5898 (05:15 to 05:41 UTC), before the model, the flow and the new logic bench | 25.8 minutes |
 | `bash .ci/run` in a clean clone with an empty HOME on commit 8b4e1f8, 2026-12-24 17:17 to 17:59 UTC, beside three mismatch cal runs of the crossings for its first 23 minutes | 41.6 minutes, not a timing of CI, with both verdicts SIGNOFF PASS |
+| `bash .ci/run` in a clean clone with an empty HOME on commit 335eece, which differs from 8b4e1f8 only in docs, 8 cores, nothing else running, 2026-12-24 18:10 to 18:41 UTC | 30.3 minutes (146 tests), both verdicts SIGNOFF PASS, every figure as in the run of 8b4e1f8 but one step-decay sample in the fourth digit |
 
 The CI run of 8b4e1f8 ended in SIGNOFF PASS for signoff/betal.toml, where the runs before it
 gave SIGNOFF OPEN on the supply rejection row, and in SIGNOFF PASS for signoff/core.toml. The 15
