@@ -105,7 +105,7 @@ Gain and S11 at Q code 4 and the trim code, at the four locked corners, from the
 the extracted core in ``make plots`` on commit 0647c27.
 
 Supply rejection holds its limit with margin. Its worst mismatch sample at the typical corner
-gives 36.6 dB against 30 dB, and the tank's common-mode gain from vdd is about -29 dB. The supply
+gives 36.6 dB against 30 dB, and the tank's common-mode gain from vdd is at most -30.4 dB. The supply
 reaches X through the X source's own capacitance, where G_x amplifies it, so vbp and vbcg carry
 partial bypass capacitors whose remaining ripple cancels most of that path, and the calibration
 cell gives both tank nodes the same couplings to the supply. The noise figure is a stretch row

@@ -64,8 +64,9 @@ schematic", because its kind (models) has no drawn cells, even where the run sim
 project's extraction of the core; the run folder's cells.spice shows which netlist went in.
 
 The supply bench trims the filter by the same AC search as the filter bench and prints the tank's
-common-mode gain from vdd beside the rejection. It is -28.8 to -30.4 dB over the 30 samples at tt,
-where it was -9.3 dB before the core's vbp and vbcg lines got their bypass capacitors.
+common-mode gain from vdd beside the rejection. It is -30.4 to -32.5 dB over the 30 samples at tt
+in that run, where a scratch copy of the bench gave -9.3 dB before the core's vbp and vbcg lines
+got their bypass capacitors.
 
 In the same run `signoff run signoff/core.toml` (the core drawn, every other block schematic) gave
 SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen and the planted Q-cell wiring
