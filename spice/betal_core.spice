@@ -4,8 +4,8 @@
 + vbn vbcasp vbcg vbp vdd vss
 
 * active inductors
-xgyrp tankp vbcg vbp vbcasp vdd vss gyrator
-xgyrn tankn vbcg vbp vbcasp vdd vss gyrator
+xgyrp tankp vbcg vbp vbcasp vdd vss m1g cal_en gyrator
+xgyrn tankn vbcg vbp vbcasp vdd vss m1g cal_en gyrator
 
 * tank capacitor, two anti-parallel halves so each node carries one bottom plate. The drawn
 * core adds about 140 fF of wiring to each tank node, so the halves are 2 x 2 um.

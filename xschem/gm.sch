@@ -216,3 +216,12 @@ C {parax_cap.sym} 600 1000 0 0 {name=Cwire_dummy gnd=vss value=2f m=1}
 C {lab_pin.sym} 600 990 0 1 {name=l95 lab=dummy}
 T {estimated wire load} 560 1030 0 0 0.2 0.2 {}
 T {Mute moves the tail current from the input pair to the dummy pair through M2 and M3. The two NOR gates close one switch before they open the other, and their long devices ramp the gates, because a fast edge takes the charge of the idle side from the tank. The tail gate stays on vbp in both modes.} 0 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MCT W=60 L=2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1370 0 1 {name=lctd lab=vss}
+C {lab_pin.sym} 20 1430 0 1 {name=lcts lab=vss}
+C {lab_pin.sym} -20 1400 0 0 {name=lctg lab=tail}
+C {lab_pin.sym} 20 1400 0 1 {name=lctb lab=vss}
+T {0.9 pF, tail ripple to vss} -40 1445 0 0 0.2 0.2 {}
