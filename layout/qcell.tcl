@@ -65,14 +65,14 @@ proc draw_qcell {} {
     load qcell
     box 0 0 0 0
 
-    # rows: pairs, tails, bit logic, top edge
+    # rows: pairs, tail shunts, tails, bit logic, top edge
     set yp 3.6
-    set yt 10.7
-    set yl 21.2
-    set ytop 28.2
+    set yt 27.8
+    set yl 38.3
+    set ytop 45.3
     set axis 27.0
 
-    # C1 tracks between the pairs and the tails
+    # C1 tracks between the pairs and the tail shunts
     set ygn [expr {$yp + 2.6}]
     set ygp [expr {$yp + 3.2}]
     set yvss1 [expr {$yp + 3.8}]
@@ -92,15 +92,15 @@ proc draw_qcell {} {
     set yvsstop [expr {$yl + 4.9}]
     set yport [expr {$ytop - 0.5}]
 
-    # pair groups: name, units, kind, tail fingers, tail, tail gate net
+    # pair groups: name, units, kind, tail fingers, tail, tail gate net, tail shunt
     set groups {
-        d2 4 dump 4 xmu2 d2
-        p1 2 pair 2 xmt1 g1
-        pf 2 pair 2 xmt  vbp
-        p2 4 pair 4 xmt2 g2
-        p0 1 pair 1 xmt0 g0
-        d1 2 dump 2 xmu1 d1
-        d0 1 dump 1 xmu0 d0
+        d2 4 dump 4 xmu2 d2  xmcs_dsrc2
+        p1 2 pair 2 xmt1 g1  xmcs_src1
+        pf 2 pair 2 xmt  vbp xmcs_src
+        p2 4 pair 4 xmt2 g2  xmcs_src2
+        p0 1 pair 1 xmt0 g0  xmcs_src0
+        d1 2 dump 2 xmu1 d1  xmcs_dsrc1
+        d0 1 dump 1 xmu0 d0  xmcs_dsrc0
     }
 
     # tail gate risers sit on logic ring sides, clear of the logic's own stubs
@@ -113,7 +113,7 @@ proc draw_qcell {} {
     set vss1 {}
     set vddbus {}
     set xl 0.0
-    foreach {group units kind fingers tail gate} $groups {
+    foreach {group units kind fingers tail gate shunt} $groups {
 
         # unit pairs, mirrored every other unit for a common centroid
         set sources {}
@@ -167,6 +167,25 @@ proc draw_qcell {} {
         qcell_hwire metal2 $yp $xl [lindex $sources end] 0.15
         qcell_vwire metal1 $xl $yp [expr {$yt - 1.0}] 0.115
         qcell_via1 $xl [expr {$yt - 1.0}]
+
+        # tail shunt, two 15 um fingers a unit, bottom ring on the vss1 track, gate bar on the riser
+        set nf [expr {2 * $units}]
+        set sx0 [expr {$xl + 0.3}]
+        set width [expr {1.14 + 1.29 * $nf}]
+        qcell_device $shunt sky130_fd_pr__nfet_01v8 [expr {$sx0 + $width / 2}] [expr {$yvss1 + 8.13}] \
+            [expr {$width / 2}] 8.13 w 15 l 1 nf $nf guard 1 botc 0
+        for {set s 0} {$s <= $nf} {incr s} {
+            set sx [expr {$sx0 + 0.57 + 1.29 * $s}]
+            qcell_vwire metal1 $sx $yvss1 [expr {$yvss1 + 0.6}] 0.115
+            qcell_mcon $sx $yvss1
+            if {$s > 0} {
+                qcell_via1 $sx $yvss1
+                lappend vss1 $sx
+            }
+        }
+        qcell_hwire metal1 $yvss1 [expr {$sx0 + 0.41}] [expr {$sx0 + 0.73 + 1.29 * $nf}] 0.16
+        qcell_hwire metal1 [expr {$yvss1 + 15.75}] [expr {$xl - 0.115}] \
+            [expr {$sx0 + 1.695 + 1.29 * ($nf - 1)}] 0.115
 
         # tail, left ring side on the riser
         set half [dict get {1 0.965 2 1.36 4 2.15} $fingers]
@@ -274,13 +293,19 @@ proc draw_qcell {} {
     qcell_via1 $xvdd $yport
     lappend vddbus $xvdd
     lappend pins(vdd) $xvdd
+
+    # vss from the vss1 track beside the p0 riser, stepping over above the shunts
     set xvss 38.2
-    qcell_vwire metal1 $xvss $yvss1 $yport 0.115
-    qcell_via1 $xvss $yvss1
+    set xgap 40.78
+    set yjog [expr {$yt - 3.6}]
+    qcell_vwire metal1 $xgap $yvss1 $yjog 0.115
+    qcell_hwire metal1 $yjog [expr {$xvss - 0.115}] [expr {$xgap + 0.115}] 0.115
+    qcell_vwire metal1 $xvss $yjog $yport 0.115
+    qcell_via1 $xgap $yvss1
     qcell_via1 $xvss $yc2(vss)
     qcell_via1 $xvss $yvsstop
     qcell_via1 $xvss $yport
-    lappend vss1 $xvss
+    lappend vss1 $xgap
     lappend pins(vss) $xvss
 
     # tracks
@@ -293,8 +318,9 @@ proc draw_qcell {} {
     qcell_track $yvss1 $vss1
     qcell_track [expr {$yt + 1.0}] $vddbus
 
-    # MIMs mirrored about the axis, bottom-plate straps facing out
-    set xcp -13.03
+    # MIMs mirrored about the axis, bottom-plate straps facing out. Do not move them in: the n
+    # plate clears the d0 shunt by 0.4 um, and closer it would cover a vss ring on tankn alone.
+    set xcp -14.03
     set xcn [expr {2 * $axis - $xcp}]
     set ycap 9.2
     qcell_device xcp sky130_fd_pr__cap_mim_m3_1 $xcp $ycap 9.43 8.7 w 17 l 17
@@ -309,7 +335,7 @@ proc draw_qcell {} {
     foreach side {p n} sign {-1 1} {
         set xs {}
         for {set s 0} {$s < 10} {incr s} {
-            set x [expr {$axis + $sign * (50.96 + 1.48 * $s)}]
+            set x [expr {$axis + $sign * (51.96 + 1.48 * $s)}]
             qcell_device xr${side}_$s sky130_fd_pr__res_high_po_0p35 $x $yres 0.74 13.345 \
                 w 0.35 l 21.4 guard 1
             lappend xs $x
@@ -335,13 +361,13 @@ proc draw_qcell {} {
         set outer($side) $xout
 
         # MIM top plate down to m2, and the tank side of the bottom plate
-        set xland [expr {$axis + $sign * 28.65}]
+        set xland [expr {$axis + $sign * 29.65}]
         qcell_rect metal3 [expr {$xland - 0.75}] [expr {$ygate - 0.3}] [expr {$xland + 0.75}] [expr {$ygate + 0.3}]
         set xvia3 [expr {$xland + $sign * 0.35}]
         set xvia2 [expr {$xland - $sign * 0.45}]
         qcell_via3 $xvia3 $ygate
         qcell_via2 $xvia2 $ygate
-        qcell_hwire metal4 $ygate [expr {$axis + $sign * 31.2}] $xvia3 0.3
+        qcell_hwire metal4 $ygate [expr {$axis + $sign * 32.2}] $xvia3 0.3
         qcell_hwire metal2 $ygate $xin $xvia2 0.15
         if {$side eq "p"} {
             lappend gp $xvia2
@@ -350,14 +376,14 @@ proc draw_qcell {} {
             lappend gn $xvia2
             set ytank [expr {$yp - 0.7}]
         }
-        qcell_hwire metal3 $ytank [expr {$axis + $sign * 30.6}] [expr {$axis + $sign * 29.7}] 0.25
-        qcell_via2 [expr {$axis + $sign * 30.0}] $ytank
-        set xdrop [expr {$axis + $sign * 28.5}]
+        qcell_hwire metal3 $ytank [expr {$axis + $sign * 31.6}] [expr {$axis + $sign * 30.7}] 0.25
+        qcell_via2 [expr {$axis + $sign * 31.0}] $ytank
+        set xdrop [expr {$axis + $sign * 29.5}]
         qcell_vwire metal2 $xdrop 0.5 [expr {$ytank + 0.15}] 0.25
         if {$side eq "p"} {
-            lappend tankp [expr {$axis + $sign * 30.0}]
+            lappend tankp [expr {$axis + $sign * 31.0}]
         } else {
-            lappend tankn [expr {$axis + $sign * 30.0}]
+            lappend tankn [expr {$axis + $sign * 31.0}]
         }
     }
     qcell_track $ygn $gn
@@ -367,8 +393,8 @@ proc draw_qcell {} {
     qcell_track $yvsstop [list $outer(p) $outer(n) $xvss]
 
     # ports
-    qcell_port tankp [expr {$axis - 28.5}] 0.5
-    qcell_port tankn [expr {$axis + 28.5}] 0.5
+    qcell_port tankp [expr {$axis - 29.5}] 0.5
+    qcell_port tankn [expr {$axis + 29.5}] 0.5
     foreach {name x} [list q0 16.56 q1 18.14 q2 19.72 vbp $xvbp vdd $xvdd vss $xvss] {
         qcell_port $name $x $yport
     }

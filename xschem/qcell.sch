@@ -436,7 +436,7 @@ C {lab_pin.sym} -20 2000 0 0 {name=l191 lab=q2_b}
 C {lab_pin.sym} 20 2000 0 1 {name=l192 lab=vdd}
 T {parks the gate at vdd} -40 2045 0 0 0.2 0.2 {}
 T {The pair gates sit at vss through RP and RN, so the tails keep their room at 1.62 V. The dummy gates share that bias, and the tank DC current does not change with the Q code.} 0 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MCS_src W=60 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MCS_src W=60 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -444,8 +444,8 @@ C {lab_pin.sym} 20 2170 0 1 {name=lcsrc_d lab=vss}
 C {lab_pin.sym} 20 2230 0 1 {name=lcsrc_s lab=vss}
 C {lab_pin.sym} -20 2200 0 0 {name=lcsrc_g lab=src}
 C {lab_pin.sym} 20 2200 0 1 {name=lcsrc_b lab=vss}
-T {6 fingers, 80 fF each, tail to vss} -40 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=MCS_src0 W=30 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+T {4 fingers, 120 fF each, tail to vss} -40 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=MCS_src0 W=30 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -453,8 +453,8 @@ C {lab_pin.sym} 320 2170 0 1 {name=lcsrc0_d lab=vss}
 C {lab_pin.sym} 320 2230 0 1 {name=lcsrc0_s lab=vss}
 C {lab_pin.sym} 280 2200 0 0 {name=lcsrc0_g lab=src0}
 C {lab_pin.sym} 320 2200 0 1 {name=lcsrc0_b lab=vss}
-T {3 fingers, 80 fF each, tail to vss} 260 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MCS_src1 W=60 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 fingers, 120 fF each, tail to vss} 260 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MCS_src1 W=60 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -462,8 +462,8 @@ C {lab_pin.sym} 620 2170 0 1 {name=lcsrc1_d lab=vss}
 C {lab_pin.sym} 620 2230 0 1 {name=lcsrc1_s lab=vss}
 C {lab_pin.sym} 580 2200 0 0 {name=lcsrc1_g lab=src1}
 C {lab_pin.sym} 620 2200 0 1 {name=lcsrc1_b lab=vss}
-T {6 fingers, 80 fF each, tail to vss} 560 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MCS_src2 W=120 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+T {4 fingers, 120 fF each, tail to vss} 560 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MCS_src2 W=120 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -471,8 +471,8 @@ C {lab_pin.sym} 920 2170 0 1 {name=lcsrc2_d lab=vss}
 C {lab_pin.sym} 920 2230 0 1 {name=lcsrc2_s lab=vss}
 C {lab_pin.sym} 880 2200 0 0 {name=lcsrc2_g lab=src2}
 C {lab_pin.sym} 920 2200 0 1 {name=lcsrc2_b lab=vss}
-T {12 fingers, 80 fF each, tail to vss} 860 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MCS_dsrc0 W=30 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+T {8 fingers, 120 fF each, tail to vss} 860 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MCS_dsrc0 W=30 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -480,8 +480,8 @@ C {lab_pin.sym} 1220 2170 0 1 {name=lcdsrc0_d lab=vss}
 C {lab_pin.sym} 1220 2230 0 1 {name=lcdsrc0_s lab=vss}
 C {lab_pin.sym} 1180 2200 0 0 {name=lcdsrc0_g lab=dsrc0}
 C {lab_pin.sym} 1220 2200 0 1 {name=lcdsrc0_b lab=vss}
-T {3 fingers, 80 fF each, tail to vss} 1160 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MCS_dsrc1 W=60 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 fingers, 120 fF each, tail to vss} 1160 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MCS_dsrc1 W=60 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -489,8 +489,8 @@ C {lab_pin.sym} 20 2370 0 1 {name=lcdsrc1_d lab=vss}
 C {lab_pin.sym} 20 2430 0 1 {name=lcdsrc1_s lab=vss}
 C {lab_pin.sym} -20 2400 0 0 {name=lcdsrc1_g lab=dsrc1}
 C {lab_pin.sym} 20 2400 0 1 {name=lcdsrc1_b lab=vss}
-T {6 fingers, 80 fF each, tail to vss} -40 2445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=MCS_dsrc2 W=120 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+T {4 fingers, 120 fF each, tail to vss} -40 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=MCS_dsrc2 W=120 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -498,4 +498,4 @@ C {lab_pin.sym} 320 2370 0 1 {name=lcdsrc2_d lab=vss}
 C {lab_pin.sym} 320 2430 0 1 {name=lcdsrc2_s lab=vss}
 C {lab_pin.sym} 280 2400 0 0 {name=lcdsrc2_g lab=dsrc2}
 C {lab_pin.sym} 320 2400 0 1 {name=lcdsrc2_b lab=vss}
-T {12 fingers, 80 fF each, tail to vss} 260 2445 0 0 0.2 0.2 {}
+T {8 fingers, 120 fF each, tail to vss} 260 2445 0 0 0.2 0.2 {}
