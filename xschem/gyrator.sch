@@ -111,7 +111,7 @@ C {lab_pin.sym} 300 370 0 1 {name=lrfp lab=vdd}
 C {lab_pin.sym} 300 430 0 1 {name=lrfm lab=vddx}
 C {lab_pin.sym} 280 400 0 0 {name=lrfb lab=vss}
 T {filter of vddx, drops 10 to 25 mV} 260 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MCF W=120 L=4 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MCF W=120 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
