@@ -126,7 +126,7 @@ proc draw_betal_core {} {
     draw_dac
     draw_calcell
     draw_qcell
-    core_read_cell gyrator {tank vbcg vbp vbcasp vdd vss}
+    core_read_cell gyrator {tank vbcg vbp vbcasp vdd vss m1g cal_en}
     core_read_cell dac {code4 code3 code2 code1 code0 vbn vbcasp vbp vdd vss}
     core_read_cell calcell {tankp tankn cal_en vbp vbn vbcg vdd vss}
     core_read_cell qcell {tankp tankn q2 q1 q0 vbp vdd vss}
@@ -160,9 +160,11 @@ proc draw_betal_core {} {
     core_place qcell xqcell [expr {$x0 - $qaxis}] $yq
     set yqtop [expr {$yq + [lindex [core_size qcell] 1]}]
 
-    # tank capacitor, two anti-parallel halves so each node carries one bottom plate
+    # tank capacitor, two anti-parallel halves so each node carries one bottom plate, just under
+    # the gyrators' tank ports and clear of the m1g wire below them
     set mimw 2
-    set ymim [expr {$ygyr + 7.0}]
+    lassign [core_pin xgyrp tank] tpx tpy
+    set ymim [expr {$tpy - 6.0}]
     foreach {inst mirror y} [list xctankp 0 $ymim xctankn 1 [expr {$ymim + $mimw + 2.0}]] {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $mimw l $mimw m 1 nx 1 ny 1 \
             dummy 0 square 0 guard 0 bconnect 1 tconnect 1 ccov 100
@@ -200,8 +202,8 @@ proc draw_betal_core {} {
 
     # bias and supply rails, one channel each side, joined under the DAC
     set left {vbp -90.0 vbcg -91.0 vbcasp -92.0 vbn -93.0 cal_en -94.0 vdd -95.5 vss -97.5}
-    set right {vbp 90.0 vbcg 91.0 vbcasp 92.0 vbn 93.0 vdd 95.5 vss 97.5}
-    set join {vbp -1.0 vbcg -2.0 vbcasp -3.0 vbn -4.0 vdd -5.5 vss -7.5}
+    set right {vbp 90.0 vbcg 91.0 vbcasp 92.0 vbn 93.0 cal_en 94.0 vdd 95.5 vss 97.5}
+    set join {vbp -1.0 vbcg -2.0 vbcasp -3.0 vbn -4.0 vdd -5.5 vss -7.5 cal_en -9.0}
     set wide {vdd 1.5 vss 1.5}
     set yrail [expr {$yqtop + 5.0}]
     foreach {net x} $left {
@@ -244,10 +246,16 @@ proc draw_betal_core {} {
     core_drop xcalcell vss [expr {$ycal - 2.4}] [dict get $right vss]
 
     # gyrators: outer-edge ports straight to their channel
-    foreach net {vss vbcg vbp vdd vbcasp} {
+    foreach net {vss vbcg vbp vdd vbcasp cal_en} {
         core_side xgyrp $net [dict get $left $net]
         core_side xgyrn $net [dict get $right $net]
     }
+
+    # m1g: one short met4 wire across the axis, so it is a virtual ground for the differential
+    # signal only
+    lassign [core_pin xgyrp m1g] mx my
+    lassign [core_pin xgyrn m1g] nx
+    core_wire metal4 $mx $my $nx $my 0.3
 
     # Q cell: supplies and vbp over the top, Q code up to its labels
     core_drop xqcell vbp [expr {$yqtop + 1.8}] [dict get $left vbp]
@@ -260,12 +268,12 @@ proc draw_betal_core {} {
         core_label $q $px [expr {$yqtop + 5.0}] metal3
     }
 
-    # supply bypass beside the Q cell, outer edges 2 um in from the channels
-    set outer [expr {[lindex [core_size qcell] 0]/2 + 2.0 + 1.67 + 16*1.29}]
+    # bias line bypass beside the Q cell, 1 um clear of it
+    set outer [expr {[lindex [core_size qcell] 0]/2 + 1.0 + 1.67 + 16*1.29}]
     foreach side {-1 1} tag {p n} channel {left right} {
         set y [expr {$yq + 1.2}]
         foreach {name type nf bias supply} [list cbp${tag}0 pfet 16 vbp vdd cbp${tag}1 pfet 16 vbp vdd \
-                ccg$tag nfet 13 vbcg vss] {
+                cca${tag}0 pfet 16 vbcasp vdd cca${tag}1 pfet 16 vbcasp vdd ccg$tag nfet 13 vbcg vss] {
             set width [expr {1.67 + $nf*1.29}]
             set x [expr {$side < 0 ? -$outer : $outer - $width}]
             core_bypass $name $type $nf $x $y $side [dict get [set $channel] $bias] \

@@ -18,12 +18,12 @@ endfunction
 module betal_cal #(
   // The calibration oscillation runs at (1 + d) times the filter-mode centre at the same code.
   // The calibration cell regulates the swing and switches in filter mode the capacitance that
-  // its pair adds when on, so d is small: -2.57 %, the middle of what the startup bench gives on
-  // the drawn core at codes 0, 16 and 31 over the corners and their crossings (-3.50 % at
-  // ss_cold to -1.64 % at ss, 85 C, 1.62 V with passives low). Keeping a bit while
+  // its pair adds when on, so d is small: -2.65 %, the middle of what the startup bench gives on
+  // the drawn core at codes 0, 16 and 31 over the corners and their crossings (-3.58 % at
+  // ss_cold to -1.72 % at ss, 85 C, 1.62 V with passives low). Keeping a bit while
   // the count is at most TARGET ends on the highest code at or below it, so TARGET also sits
   // half an LSB high (h).
-  parameter int OFFSET_DESIGN_PPM = -25700,
+  parameter int OFFSET_DESIGN_PPM = -26500,
   // h is half the step from code 16 to 17, sqrt(35 / 34) - 1 on the DAC's base of 18 LSB
   parameter int HALF_LSB_PPM      = 7300,
   parameter int unsigned TARGET   = target_count(OFFSET_DESIGN_PPM, HALF_LSB_PPM)

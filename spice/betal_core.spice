@@ -19,10 +19,8 @@ xcalcell tankp tankn cal_en vbp vbn vbcg vdd vss calcell
 * centre frequency
 xdac code4 code3 code2 code1 code0 vbn vbcasp vbp vdd vss dac
 
-* supply bypass beside the Q cell, left and right
-* Partial on purpose. The ripple these leave on vbp and vbcg cancels most of the supply current
-* that reaches X through M3 and its wiring, where G_x amplifies it; a full bypass of either line
-* leaves -11 dB of common-mode gain. 1 um gates keep the channel's RC corner near 5 GHz.
+* bias line bypass beside the Q cell, left and right: vbp and vbcasp to vdd, vbcg to vss
+* 1 um gates keep the channel's RC corner near 5 GHz.
 xcbpp0 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=1 m=1
@@ -33,6 +31,18 @@ xcbpn0 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=1 m=1
 xcbpn1 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+xccap0 vdd vbcasp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+xccap1 vdd vbcasp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+xccan0 vdd vbcasp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
++ sa=0 sb=0 sd=0 mult=1 m=1
+xccan1 vdd vbcasp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W'
 + sa=0 sb=0 sd=0 mult=1 m=1
 xccgp vss vbcg vss vss sky130_fd_pr__nfet_01v8 L=1 W=65 nf=13 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -170,7 +170,7 @@ def test_drift_runs_the_calibrated_code_on_other_parameters():
 # TARGET from the RTL
 
 def test_target_of_the_rtl():
-    assert model.rtl_target(ROOT / "rtl" / "betal_cal.sv") == (-25700, 7300, 143)
+    assert model.rtl_target(ROOT / "rtl" / "betal_cal.sv") == (-26500, 7300, 143)
 
 
 def test_target_count_arithmetic():
