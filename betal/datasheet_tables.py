@@ -16,6 +16,7 @@ SOURCES = {
     "filter": "extracted core",
     "step": "extracted core",
     "supply": "extracted core",
+    "supply_schematic": "schematic core",
     "startup": "extracted core",
     "noise": "extracted core",
     "compression": "extracted core",
@@ -164,8 +165,9 @@ def records(records_json, run):
     lines += ["", ".. image:: yield.png", "   :width: 70 %", "",
               "Drift", "~~~~~", "",
               "The code is found at one temperature and then held while the filter runs across "
-              "the range (centre error from 915 MHz). The model takes the parameters of each "
-              "temperature and the design offset d.", ""]
+              "the range (centre error from 915 MHz), with the supply held at the typical "
+              "corner's 1.8 V throughout. The model takes the parameters of each temperature and "
+              "the design offset d.", ""]
     temperatures = list(next(iter(data["drift"].values()))["error_pct"])
     drift_rows = [[f"{calibrated} C", str(entry["code"])]
                   + [f"{entry['error_pct'][t]:+.2f} %" for t in temperatures]

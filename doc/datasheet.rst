@@ -11,12 +11,12 @@ sets the bandwidth.
 No trim is stored. After every reset the calibration logic turns the tank into an oscillator,
 counts its divided cycles against the 50 MHz reference, binary-searches the DAC code and then hands
 the filter back to the Q code on the pins. The filter is therefore tuned at the supply and
-temperature of the moment, and a receiver designer only has to release reset and wait for done.
+temperature of the moment of calibration; Operation says when to calibrate again.
 
 .. image:: core_layout.png
    :width: 60 %
 
-The drawn core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC), 54,960 um^2,
+The drawn core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC), 64,557 um^2,
 rendered by KLayout from the layout that ``make`` draws.
 
 Ports
@@ -56,7 +56,9 @@ code that the last calibration found. The Q code adds Q-cell units to the cross-
 parks them on dummies, so the tank's DC current does not depend on the code.
 
 Calibration runs on the reference clock alone and ends 118 cycles (2.36 us) after reset is
-released, even if the tank never starts.
+released, even if the tank never starts. The code it finds is held until the next reset, so the
+centre follows any later change of supply or temperature. After the supply moves to a new level,
+calibrate again by pulsing rst_n.
 
 =============  ================  ==============================================================
 Step           Reference cycles  Action
@@ -72,7 +74,7 @@ done           1                 cal_en and mute low, q = q_code, done high
 =============  ================  ==============================================================
 
 TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, which is 143. Here 146.4 is the
-count of a 915 MHz tank, d = -2.57 % is the design offset of the calibration oscillation below
+count of a 915 MHz tank, d = -2.65 % is the design offset of the calibration oscillation below
 the filter-mode centre at the same code, and h = 0.73 % is half the step from code 16 to 17. The
 calibration cell regulates the oscillation to a few tens of millivolts and switches the same
 capacitance onto the tank in both modes, so d stays within 1 % of its design value at every code
@@ -83,7 +85,7 @@ cannot oscillate for want of a reference current.
    :width: 70 %
 
 A calibration at the typical corner on the extracted core, from the cal bench in ``make plots`` on
-commit 0647c27: the DAC code at each falling clock edge, the tank voltage and the sequence pins.
+commit 2b42af1: the DAC code at each falling clock edge, the tank voltage and the sequence pins.
 
 Results
 -------
@@ -102,15 +104,24 @@ no periodic noise analysis.
    :width: 70 %
 
 Gain and S11 at Q code 4 and the trim code, at the four locked corners, from the filter bench on
-the extracted core in ``make plots`` on commit 0647c27.
+the extracted core in ``make plots`` on commit 2b42af1.
 
-Supply rejection holds its limit with margin. Its worst mismatch sample at the typical corner
-gives 36.6 dB against 30 dB, and the tank's common-mode gain from vdd is at most -30.4 dB. The supply
-reaches X through the X source's own capacitance, where G_x amplifies it, so vbp and vbcg carry
-partial bypass capacitors whose remaining ripple cancels most of that path, and the calibration
-cell gives both tank nodes the same couplings to the supply. The noise figure is a stretch row
-and misses by far: the gain from a noise current at X to the tank, G_x, ties the noise of M1 to
-Q0 in this gyrator (see Model below).
+Supply rejection holds its limit with margin on both netlists. In the worst of 30 mismatch
+samples it is 38.8 dB on the extracted core (ff_cold) and 35.9 dB on the schematic core (ff_hot),
+against 30 dB, and the tank's common-mode gain from vdd is -22.5 to -24.2 dB on the extracted core
+and -17.4 to -19.2 dB on the schematic. The supply would reach X through the X source's own
+capacitance, where G_x amplifies it, so the X source and its bias diode run from a supply filtered
+inside each gyrator (about 356 ohm and 3.8 pF). The tails of the input pair and the Q cell carry
+capacitors to vss, the M1 gates of both gyrators share one node that follows the tank's common
+mode in filter mode, and vbp, vbcasp and vbcg carry MOS bypass capacitors.
+
+The input 1 dB compression row names the schematic. It is met on the extracted core (-26.0 dBm at
+tt in the table) and missed on the schematic: ``signoff sim signoff/betal.toml compression
+--corner tt --schematic`` on commit 2b42af1 gives -31.5 dBm, with the schematic core at trim code
+6.
+
+The noise figure is a stretch row and misses by far: the gain from a noise current at X to the
+tank, G_x, ties the noise of M1 to Q0 in this gyrator (see Model below).
 
 Model
 -----
@@ -125,7 +136,7 @@ centre with the filter's AC centre on transistors at all 32 DAC codes.
    :width: 70 %
 
 The centre at Q code 4 against DAC code at the four locked corners, model and transistors, from
-the model bench in ``make plots`` on commit 0647c27. The largest error over the five corners of
+the model bench in ``make plots`` on commit 2b42af1. The largest error over the five corners of
 the CI run is 0.23 % (ff_hot).
 
 .. include:: records.rst

@@ -119,7 +119,7 @@ Higher Q0 at ss_cold
    8.9, r at Q code 7 from 0.70 to 0.78 and the step decay ratio from 0.26 to 0.34 (step bench,
    ss_cold, 10 samples), still inside the 0.5 limit.
 
-Headroom and bandwidth margins (open)
+Headroom and bandwidth margins
    After the supply work the least headroom is 159.4 mV at ss_hot, in M10 under the X source's
    diode at trim code 21, and 162.7 mV at ss_cold, in the input pair's tail (headroom bench,
    workspace ``signoff run`` of commit 0a0a057). Both are under 165 mV, 10 % above the 150 mV
@@ -132,7 +132,10 @@ Headroom and bandwidth margins (open)
    other rows toward their limits. Four always-on Q-cell units left M10 153 mV at ss_hot and
    took the offset there past 1 % (Core layout, bandwidth at ff_hot on the drawn core), and d now
    has only 0.07 % to spare at both ends of its range, so a Q-cell change would also need d set
-   again over the corners and crossings.
+   again over the corners and crossings. The supply repair widened M9 and M10 to 48/1 um, and
+   in the clean-clone CI run of commit 2b42af1 the least headroom is 167.3 mV (ss_cold, the input
+   pair's tail), M10 keeps 172.8 mV at ss_hot and the bandwidth at ff_hot is 105.2 MHz, so both
+   margins now hold at the corners.
 
 Compression just under the stretch limit (open, attempt 1)
    With the tank level from the M2 replica, M2's output conductance fell and the gain at tt rose
@@ -536,6 +539,56 @@ the decision does not change, and the other windows spread by at most 0.28 %. Th
 tank swings 21.7 mV (ff, -40 C, 1.98 V, passives high, code 0) to 58.0 mV (ss, 85 C, 1.62 V,
 passives low, code 31) at the crossings.
 
+After the supply repair the crossings were run a third time, on the drawn core of commit 2b42af1,
+with the same scratch configuration (2026-12-25, 15:41 to 17:33 UTC, beside ``make plots``): the
+filter, headroom and startup benches, the step bench over 10 samples and the supply bench on both
+netlists over 30 samples at the five crossings, the cal bench at each, and 8 mismatch samples of
+the cal bench at both cold crossings. ff_hot is from the clean-clone CI run of the same commit.
+Samples 4 and 6 of the cal bench at ff, -40 C, 1.98 V with passives high ran past the bench's
+20 minutes while other runs filled the machine; sample 4 was run again through signoff and
+sample 6 from its own deck and post script, so every run completed. The same signoff runs also
+started cal runs that are not part of this record (samples at ss, 85 C, 1.62 V with passives
+low, and the carrier and no-reference cases at ff, -40 C, 1.98 V); they were stopped by their ids.
+The offset error is against d = -2.65 %, the supply columns are the worst of 30 samples on each
+netlist, and the centre column is the nominal run with the range over the 8 samples where they
+were run, as the bench reads them.
+
+============== ===== ====== ====== ====== ======== ======== ====== ======= ======= ===============
+crossing       trim  gain   BW     S11    headroom start-up offset supply  supply  centre
+                     dB     MHz    dB     mV       ns       error  drawn   sch.    %
+============== ===== ====== ====== ====== ======== ======== ====== ======= ======= ===============
+ff_hot         17    10.5   105.2  -22.3  170.6    22.6     0.17   40.8    35.9    0.51
+ss_cold, low   18    14.8   65.1   -21.4  184.2    13.3     0.72   39.5    37.4    0.97 (0.36 to
+                                                                                   6.31)
+ss_hot, low    19    12.9   82.9   -23.5  171.2    18.6     0.93   41.5    36.9    0.14
+ff_cold, high  13    11.8   86.9   -24.7  231.7    8.0      0.25   39.7    37.6    1.06 (0.03 to
+                                                                                   3.49)
+sf             15    12.7   81.8   -34.7  186.9    12.2     0.24   39.7    38.5    2.01
+fs             16    12.2   85.5   -34.7  227.2    13.8     0.10   41.7    42.0    1.68
+============== ===== ====== ====== ====== ======== ======== ====== ======= ======= ===============
+
+Every nominal run holds every row. The step decay stays at most 0.091 over the 10 samples at each
+crossing, the common-mode gain from vdd is -21.7 to -25.5 dB on the drawn core and -16.9 to
+-19.5 dB on the schematic, and the calibration tank swings 22.2 mV (ff, -40 C, 1.98 V, passives
+high, code 0) to 58.6 mV (ss, 85 C, 1.62 V, passives low, code 31). Where the bench's reading and
+a fit of the ring differ (Benches and logic, ring baseline) the fit gives 0.69 % for the nominal
+ss cold crossing, 0.79 % at sf and 0.57 % at fs.
+
+Centre over mismatch at the ss cold crossing (open)
+   Sample 4 at ss, -40 C, 1.62 V with passives low ends on code 21 and reads 6.31 %; a fit of its
+   ring gives 965.0 MHz, 5.46 %, so this miss is not the baseline bias. Its windows show the
+   calibration ring at 892 MHz on code 21 with 50 mV a side, against 880 MHz on code 18 with
+   38 mV a side in the nominal run. The amplitude loop held a larger swing in this sample and
+   the ring ran 7.6 % under the filter centre, against -3.1 % nominal and d = -2.65 %. Sample 7
+   reads 3.14 % (2.81 % by the fit), and at ff, -40 C, 1.98 V with passives high sample 4 reads
+   3.49 % (1.29 % by the fit). No row runs mismatch at a crossing, but the spread is larger than
+   on the core before the supply repair, where both cold crossings stayed within 2.91 %. ``make
+   records`` on commit 2b42af1 gives the offset at code 16 a sigma of 0.77 % over the startup
+   bench's 10 samples at tt, against 0.385 % on commit 0647c27. A scratch run of the filter bench
+   over 20 samples at tt on the schematic core with m1g held on vbcg in filter mode too gave the
+   same spread of the filter-mode centre (sigma 6.74 MHz against 6.81 MHz), so the released m1g
+   does not widen the filter's side of the offset; the calibration side is not yet traced.
+
 Core layout
 -----------
 
@@ -579,10 +632,11 @@ Design offset after the supply bypass
    With the bypass capacitors and the new gate tracks, the startup bench gives offsets from
    -3.50 % (ss_cold, code 31) to -1.82 % (ss_hot, code 31) at the locked corners and up to
    -1.64 % at ss, 85 C, 1.62 V with passives low (code 31), where d = -2.75 % left 1.11 % and
-   missed the offset row. d is now -2.57 %, the middle of the offsets over the corners and their
-   crossings, so every code, corner and crossing lies within 0.93 % of it. TARGET stays 143,
-   since 146.4 x (1 + d) x (1 + h) is 143.7, and the tank tables of the logic bench were made
-   again with `make tank-tables`. The margin is thin at both ends, ss_cold and that crossing.
+   missed the offset row. d was then set to -2.57 %, the middle of the offsets over the corners
+   and their crossings, so every code, corner and crossing lay within 0.93 % of it. TARGET
+   stayed 143, since 146.4 x (1 + d) x (1 + h) is 143.7, and the tank tables of the logic bench
+   were made again with `make tank-tables`. The margin was thin at both ends, ss_cold and that
+   crossing. The supply repair moved d again (Supply rejection on the schematic).
 
 Bandwidth at ff_hot on the drawn core
    With the second cut of the calibration cell the bandwidth reached 100.6 MHz at tt and
@@ -722,6 +776,15 @@ CI time over the plan
    every other binding row as in the run of b5a5898. CI timings are only taken on an otherwise
    idle machine.
 
+   The clean-clone CI run of commit 2b42af1 (2026-12-25, 15:02 to 15:41 UTC, beside the build of
+   a scratch copy and one compression run for its first 4 minutes) took 39.1 minutes, over the
+   35 of the plan. The core's new devices slowed each cal run to 9.7 to 10.7 minutes (149 CPU
+   minutes for the 15), and the two new supply rows (270 runs, 28.5 CPU minutes) stood before the
+   mismatch row in signoff/betal.toml, so its eight cal runs started at 17.5 minutes instead of
+   when the first cal runs ended at 11, and the carrier and no-reference runs, after them, ran
+   for the last 4 minutes with nothing beside them. The supply rows now follow the cal rows, so that their short runs fill the workers beside
+   the long ones.
+
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both
    tank halves were wired across and tankp met tankn. LVS caught it.
@@ -751,8 +814,115 @@ Calibration run after the supply work
    the tank. The div_clk periods in each window spread by 0.10 to 0.30 %. Only the first trial
    bit is kept. mute and cal_en fall with done at 2.45 us, and the ring is gone 50 ns later.
 
+Supply rejection on the schematic
+---------------------------------
+
+The specification's supply row names the schematic, while every bench of signoff/betal.toml
+simulated the drawn core, so the supply row had never run on the schematic. The supply bench is
+now two decks that share their sources and measurement (bench/supply_measure.spice): one of the
+drawn core and one of the schematic copy of the core that the headroom bench also uses. Both
+drive the control pins from sky130_fd_sc_hd__buf_2 cells on the shared vdd, as ``betal`` does,
+search the trim code on the AC centre, and print the trim code, the rejection and the tank's
+common-mode gain from vdd. The project row ``supply_rejection_schematic`` runs the schematic deck
+with 30 samples at every corner, and ``supply_rejection_corners`` runs the drawn core at the four
+corners that the locked row does not.
+
+Partial bypass tuned to wiring the schematic lacks
+   On commit 308a014 the schematic core gave 24.2 dB in the worst of 30 samples at ss_cold and
+   26.3 to 29.2 dB at the other corners, with a common-mode gain from vdd of -14.6 to -17.9 dB,
+   where the drawn core gave 32.5 dB or more. The partial bypass of vbp and vbcg (Core layout,
+   partial bypass) was sized so that its ripple cancels the supply current that reaches X
+   through the drawn core's wiring. The schematic has no such wiring, so there the ripple was
+   left on its own.
+
+A bypass for both views (supply on the schematic, attempt 1)
+   Ideal capacitors on vbp and vbcg were scanned in scratch copies of both decks at tt, 144 pairs
+   of values. No pair took the common-mode gain under -17.5 dB in both views at once.
+
+Wire loads copied into the schematic (attempt 2)
+   The extracted core's coupling capacitors were copied onto the schematic core in a scratch
+   netlist. Only the full set of 668 couplings reproduced the drawn core (trim code 17 against
+   16, common-mode gain -32.2 against -30.7 dB at tt), and the couplings of the core level alone
+   gave -18.8 dB. With the full set the worst of 30 samples at ff_cold was 27.6 dB. A rejection
+   that rests on cancelling the wiring moves with every wire, so this route was dropped.
+
+Supply paths cut at their sources (attempt 3)
+   A scratch copy of the schematic deck at tt held the tank nodes at AC ground and read the supply
+   current through each element on tankp. X through M3 gave about 187 uA/V, the input pair's tail
+   99 uA/V in phase and 48 uA/V in quadrature, and the Q cell's tails, the calibration cell and
+   the tank source the rest. Each path is now cut where it starts:
+
+   - M3, its diode M4 and C1 sit on vddx, fed from vdd through RF (res_high_po 5.73 x 5 um, about
+     356 ohm) and held by MCF (an NMOS capacitor of 120/4 um, about 3.8 pF), a corner near
+     120 MHz with a drop of 10 to 25 mV. M9 and M10 went from 16/1 to 48/1 um, so that M10 stays
+     saturated under M4 at 1.62 V after that drop.
+   - Every tail of the Q cell carries an NMOS capacitor to vss (15/1 um fingers, about 0.24 pF a
+     unit pair), and the input pair's tail one of 60/2 um (about 0.93 pF).
+   - The M1 gates of both gyrators join on m1g, fed from vbcg through RG (about 106 kohm), so m1g
+     holds still for the differential signal and follows the common mode. The tank's
+     common-mode resonance moved from about 1.2 GHz to 0.7 to 0.8 GHz.
+
+   A capacitor on the tank source's node (tsrc) widened the band at tt from 60 to 74 MHz in the
+   scratch deck, and wider M3 and M4 cost Q, so neither was kept. With m1g floating in
+   calibration too, the swing at ss_cold rose by 8 to 14 mV and the offsets moved by up to -1 %,
+   so MSW, a PMOS switch in vbcg's well driven from cal_en through an inverter on vddx, ties m1g
+   to vbcg while cal_en is high.
+
+vbcasp ripple on the drawn core
+   The first extraction of the core drawn this way gave a common-mode gain of -13.6 to -15.9 dB
+   and 31.0 dB in the worst of 30 samples at tt. vbcasp rippled through its 60 to 70 fF of
+   couplings to vbcg and vbn, and it sets the gates of the tank source's cascodes. With X on vddx
+   holding vbcasp to vdd no longer feeds X, so four PMOS capacitors of 80/1 um now join vbcasp to
+   vdd beside the Q cell, two a side, next to the vbp ones. The core grew from 54,960 to
+   64,557 um^2.
+
+Supply rejection after the repair
+   In the clean-clone CI run of commit 2b42af1 (2026-12-25, 15:02 to 15:41 UTC) the worst of 30
+   samples is 40.7 dB at tt, 40.0 dB at ss_cold, 41.0 dB at ss_hot, 38.8 dB at ff_cold and
+   40.8 dB at ff_hot on the drawn core, and 42.1, 37.1, 36.0, 37.8 and 35.9 dB on the schematic
+   core. The common-mode gain from vdd is -22.5 to -24.2 dB on the drawn core and -17.4 to
+   -19.2 dB on the schematic, so the rejection no longer rests on a cancellation. The bypass of
+   vbp and vbcg stays as drawn. Every other row holds at every corner, and the least headroom is
+   167.3 mV (ss_cold, the input pair's tail).
+
+Design offset after the supply repair
+   The startup bench gives offsets of -3.58 % (ss_cold, code 31) to -1.93 % (ss_hot, code 31) at
+   the corners, and -3.37 to -3.11 % at ss, -40 C, 1.62 V with passives low, -2.65 to -2.40 % at
+   ff, -40 C, 1.98 V with passives high, -2.34 to -1.72 % at ss, 85 C, 1.62 V with passives low,
+   -2.89 to -2.62 % at sf and -2.75 to -2.63 % at fs (workspace runs of the startup bench on the
+   core of commit 2b42af1). d is now -2.65 %, the middle of -3.58 and -1.72 %, so every code,
+   corner and crossing lies within 0.93 % of it. TARGET stays 143, and the tank tables were made
+   again with ``make tank-tables``.
+
+Calibration run after the supply repair
+   We read the DAC code, cal_en, mute, done and the differential tank voltage of the cal bench at
+   tt from the clean-clone CI run of commit 2b42af1. cal_en rises at 151 ns and mute at 270 ns;
+   mute and cal_en fall with done at 2.45 us. In the five windows (codes 16, 8, 12, 14 and 15)
+   the tank swings 39 to 45 mV a side. After the step from code 16 to 8 the swing falls from 44.8
+   to 39.4 mV through window 2, and the div_clk period rises from 5.08 to 5.18 ns over the
+   window's first six periods and settles at 5.15 ns. That smooth settling, with no short pulse,
+   is the 2.06 % period spread that the post script prints for the window. Its count, 122
+   half-cycles against TARGET 143, is far from the decision; the other windows spread by at most
+   0.31 %. The ring falls under 1 mV within 17 ns of done. The run ends on code 15.
+
 Benches and logic
 -----------------
+
+Ring baseline averaged while the calibration ring dies (open)
+   In the clean-clone CI run of commit 2b42af1 the centre over the 8 mismatch samples at tt reads
+   0.06 to 3.81 %, the worst being sample 4 at 949.8 MHz on code 16. The cal bench reads the
+   centre from six rising zero crossings of the ring after the input step, less the ring's mean
+   from 2.45 to 2.59 us. That average starts at done, while the calibration oscillation still
+   swings 160 to 220 mV peak to peak for about 15 ns, and in sample 4 it came out 0.40 mV under
+   the settled level (-2.69 against -2.29 mV), against a ring that decays from 3.1 to 1.1 mV over
+   the periods read. The crossings then drift through the decay: the single periods of sample 4
+   read 940.7 to 986.5 MHz. A fit of the same ring with a decaying sinusoid and a constant
+   (scratch script on the run's cal_run.txt) gives 933.1 MHz (1.98 %) for sample 4, 933.4 MHz
+   for sample 7 (read 937.0) and 909.3 MHz (0.62 %) for the nominal run (read 902.5 MHz, 1.36 %).
+   In the crossing runs (Crossings) the largest difference is 2.2 %, sample 4 at ff, -40 C, 1.98 V with
+   passives high (read 947.0 MHz, fit 926.8 MHz).
+   Starting the average after the calibration ring has died would remove the bias. The bench is
+   unchanged, so the rows still judge the crossing reading.
 
 Repeated breakpoint voided a mismatch sample
    In the ``signoff run`` of commit 9301873 (17:53 to 18:35 UTC) ngspice wrote the time 1.8701 us

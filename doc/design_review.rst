@@ -7,10 +7,11 @@ injection-lock case (row 8). The first transistor cut was then run at the corner
 over mismatch samples, and a revision of the plan was read again; rows 9 to 17 are its findings. The
 drawn core was then measured in CI, at six crossings and with a deck that prints each bias line's
 ripple, and the plan's later part was read once more; rows 18 to 23 are the findings that concern
-the specification's rows. The findings on power-down, retuning and the 868 MHz band come with those
-modes. This page keeps each finding with the run in this project that covers it. Figures are from
-the schematic at the typical corner, from the runs named in the last column, from the
-``signoff run`` of this configuration on 2026-12-23 (09:49 to 10:10 UTC, commit 0b58361), unless the
+the specification's rows. Row 24 came from running the supply row on the schematic, and row 25
+from reading the documents against the runs. The findings on power-down, retuning and the
+868 MHz band come with those modes. This page keeps each finding with the run in this project
+that covers it. Figures are from the schematic at the typical corner, from the runs named in the
+last column, from the ``signoff run`` of this configuration on 2026-12-23 (09:49 to 10:10 UTC, commit 0b58361), unless the
 row says otherwise. Rows 10, 11, 13 and 15 give the bench runs of commits efb2760 and 912e8d2 on the
 same day, 16:30 to 17:45 UTC.
 
@@ -180,28 +181,30 @@ same day, 16:30 to 17:45 UTC.
      - serious
      - Each path was measured as the supply current it drives into a tank node held at AC
        ground. The largest is the supply current that reaches X through M3 and its wiring,
-       which G_x multiplies. vbp and vbcg now carry 2 and 1 pF of MOS bypass beside the Q cell,
+       which G_x multiplies. vbp and vbcg were given 2 and 1 pF of MOS bypass beside the Q cell,
        a ratio whose residual ripple cancels most of the X path, and the calibration cell's
        switched-load gate tracks share their slots so both tank nodes see the same couplings.
        The common-mode gain is -27.5 to -38.7 dB and the worst of 30 samples at least 32.9 dB
        at every locked corner, ff_hot and crossing, 36.6 dB at tt (supply bench, commit
-       0a0a057).
+       0a0a057). Row 24 replaced the cancellation.
      - supply bench (``rejection_db`` beside ``common_mode_db``, at the code found by its own
        trim search), row ``supply_rejection`` at tt; the crossing runs (design notes, crossings)
    * - 19
      - The planned supply fix was already measured to fail: vbp and vbcasp both bypassed to
        vdd gave 24.5 dB.
      - serious
-     - vbcasp is not bypassed, since holding it to vdd raised the X path's share from 0.60 to
-       0.72 mA/V. A full bypass of vbp and vbcg together is worse than a partial one (-11 dB of
-       common-mode gain), so their sizes come from a scan at the ten corners and crossings.
+     - vbcasp was left without bypass, since holding it to vdd raised the X path's share from
+       0.60 to 0.72 mA/V (row 24 bypasses it, with X on its own filtered supply). A full bypass
+       of vbp and vbcg together is worse than a partial one (-11 dB of common-mode gain), so
+       their sizes come from a scan at the ten corners and crossings.
      - the breakdown and scan runs in the design notes (supply path, partial bypass); row
        ``supply_rejection``
    * - 20
      - An RC filter on the analog supply would take the headroom under 150 mV at ss_hot.
      - serious
-     - No RC filter. The supply paths are cut at their sources, so no device loses headroom:
-       at least 159.4 mV at the locked corners and 165.7 mV at the crossings.
+     - No RC filter on the analog supply. Only the X source and its diode sit behind one
+       (row 24), a 10 to 25 mV drop that M9 and M10 were widened for. The least headroom is
+       167.3 mV at the corners (CI run of 2b42af1).
      - headroom bench (project row ``headroom``) at every corner and crossing
    * - 21
      - The time budget had been raised past the specification's 30 minutes.
@@ -212,9 +215,9 @@ same day, 16:30 to 17:45 UTC.
      - The offset left its 1 % band at ss, 85 C, 1.62 V with passives low (1.04 %, then
        1.11 % after the supply bypass).
      - moderate
-     - d is set again to -2.57 %, the middle of the offsets over the locked corners and the
-       crossings, and TARGET stays 143. Every code, corner and crossing then lies within
-       0.93 % of d.
+     - d was set again to -2.57 %, the middle of the offsets over the locked corners and the
+       crossings, and TARGET stayed 143. Every code, corner and crossing then lay within
+       0.93 % of d. After row 24 d is -2.65 %, again within 0.93 %.
      - startup bench ``offset_error_pct`` (project row ``offset_error``) at every corner; the
        crossing run
    * - 23
@@ -225,3 +228,17 @@ same day, 16:30 to 17:45 UTC.
        smooth 0.35 ns source through 50 ohm, which sets no breakpoints.
      - cal bench at every corner; the crossing run with 8 mismatch samples at both cold
        crossings, every run completed
+   * - 24
+     - Supply rejection on the schematic: 24.2 dB (ss_cold); row 18's bypass cancelled drawn
+       wiring.
+     - serious
+     - X's source on a filtered vddx, tail capacitors, floating m1g, vbcasp bypass: at least
+       35.9 dB on both netlists (CI, 2b42af1).
+     - rows ``supply_rejection_schematic``, ``supply_rejection_corners``
+   * - 25
+     - Documents implied a lasting tune; the held code follows the supply. Compression, met
+       drawn, misses on the schematic (-31.5 dBm).
+     - minor
+     - Documents say to pulse rst_n after the supply moves and mark compression missed on the
+       schematic.
+     - compression bench, schematic

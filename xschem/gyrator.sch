@@ -125,7 +125,7 @@ C {lab_pin.sym} 1200 370 0 1 {name=lrgp lab=vbcg}
 C {lab_pin.sym} 1200 430 0 1 {name=lrgm lab=m1g}
 C {lab_pin.sym} 1180 400 0 0 {name=lrgb lab=vss}
 T {106 kohm, m1g follows the tank common mode} 1160 445 0 0 0.2 0.2 {}
-T {X and its source hang on vddx, filtered from vdd by RF and CF, so the supply ripple does not reach X through M3, where G_x would amplify it. The two gyrators join m1g, so it is a virtual ground for the differential signal and floats for the common mode. MSW holds m1g on vbcg while cal_en is high, so the calibration oscillation runs as on a fixed gate.} 0 -420 0 0 0.25 0.25 {}
+T {X and its source hang on vddx, filtered from vdd by RF and MCF, so the supply ripple does not reach X through M3, where G_x would amplify it. The two gyrators join m1g, so it is a virtual ground for the differential signal and floats for the common mode. MSW holds m1g on vbcg while cal_en is high, so the calibration oscillation runs as on a fixed gate.} 0 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MSW W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -25,54 +25,63 @@ q_code[2:0], div_clk
 
 The core (gyrator pair, tank capacitor, Q cell, calibration cell and DAC) is drawn in Magic and
 every bench simulates its capacitance extraction, while the input transconductor, bias, sense and
-dividers are schematics. The figures come from the clean-clone CI run of commit 8b4e1f8 (`bash
-.ci/run`, 2026-12-24 17:17 to 17:59 UTC) at the four locked corners, tt (1.80 V, 27 C), ss_cold
+dividers are schematics. The figures come from the clean-clone CI run of commit 2b42af1 (`bash
+.ci/run`, 2026-12-25 15:02 to 15:41 UTC) at the four locked corners, tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), and at the project corner
 ff_hot (ff, 1.62 V, 85 C, passives high). The [datasheet](doc/datasheet.rst) gives every row at
 each corner, the model's records and the main curves.
 
 | Row | Limit | Result (worst) | Source | Status |
 |---|---|---|---|---|
-| Centre after calibration, tt | at most 4 % | 0.08 % | extracted core | met |
-| Centre after calibration, every corner | at most 4 % | 0.93 % (ff_hot) | extracted core | met |
-| Centre over 8 mismatch samples, tt | at most 4 % | 2.01 % (sample 7) | extracted core | met |
+| Centre after calibration, tt | at most 4 % | 1.36 % | extracted core | met |
+| Centre after calibration, every corner | at most 4 % | 1.74 % (ff_cold) | extracted core | met |
+| Centre over 8 mismatch samples, tt | at most 4 % | 3.81 % (sample 4) | extracted core | met |
 | Calibration time after reset | at most 2.5 us | 2.35 us | extracted core | met |
-| Power in filter mode, tt | at most 20 mW | 2.03 mW | extracted core | met |
-| Gain at centre | at least 6 dB | 10.2 dB (ff_hot) | extracted core | met |
-| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 72.5 to 111.9 MHz (ss_cold, ff_hot) | extracted core | met |
+| Power in filter mode, tt | at most 20 mW | 1.91 mW | extracted core | met |
+| Gain at centre | at least 6 dB | 10.5 dB (ff_hot) | extracted core | met |
+| -3 dB bandwidth, Q code 4 | 30 to 120 MHz | 65.2 to 105.2 MHz (ss_cold, ff_hot) | extracted core | met |
 | S11 at 915 MHz | at most -10 dB | -21.6 dB (ff_cold) | extracted core | met |
-| Supply rejection, 30 samples | at least 30 dB | 36.6 dB (tt, sample 30) | extracted core | met |
-| Step decay, Q code 7, 10 samples | at most 0.5 | 0.09 (ss_cold) | extracted core | met |
-| Start-up of the calibration oscillation | at most 150 ns | 26.7 ns (ff_hot) | extracted core | met |
+| Supply rejection, 30 samples, tt | at least 30 dB | 40.7 dB (sample 25) | extracted core | met |
+| Supply rejection, 30 samples, the other corners | at least 30 dB (project row) | 38.8 dB (ff_cold, sample 25) | extracted core | met |
+| Supply rejection, 30 samples, every corner | at least 30 dB (project row) | 35.9 dB (ff_hot, sample 11) | schematic core | met |
+| Step decay, Q code 7, 10 samples | at most 0.5 | 0.12 (ss_cold) | extracted core | met |
+| Start-up of the calibration oscillation | at most 150 ns | 22.6 ns (ff_hot) | extracted core | met |
 | Model centre against transistors, 32 codes | at most 2 % | 0.23 % (ff_hot) | model against the extracted core | met |
 | Logic bench around the model's tank tables | no failed check | 0 | RTL, Icarus | met |
 | Reset test, unknown outputs | none | 0 | RTL, Icarus | met |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.142 ns and 0.133 ns | routed logic, OpenROAD | met |
 | Routing violations | none | 0 | routed logic, OpenROAD | met |
-| Offset from d = -2.57 %, codes 0, 16, 31 | at most 1 % (project row) | 0.93 % (ss_cold) | extracted core | met |
-| Headroom, filter mode and calibration | at least 150 mV (project row) | 159.4 mV (ss_hot) | schematic core at the extracted core's trim code | met |
+| Offset from d = -2.65 %, codes 0, 16, 31 | at most 1 % (project row) | 0.93 % (ss_cold) | extracted core | met |
+| Headroom, filter mode and calibration | at least 150 mV (project row) | 167.3 mV (ss_cold) | schematic core at the extracted core's trim code | met |
 | Routed netlist in the logic bench | no failed check (project row) | 0 | routed netlist, Icarus | met |
-| Centre with a -30 dBm carrier, tt | at most 4 % | 0.57 % | extracted core | met |
+| Centre with a -30 dBm carrier, tt | at most 4 % | 2.22 % | extracted core | met |
 | No reference current, tt | ends by 2.5 us with cal_fail | 2.35 us, cal_fail high | extracted core | met |
-| Noise figure (stretch) | at most 15 dB | 33.7 dB | extracted core | missed, listed |
-| Input P1dB (stretch) | at least -30 dBm | -25.8 dBm | extracted core | met |
-| Core bandwidth, signoff/core.toml | 30 to 120 MHz | 72.5 to 96.8 MHz (ss_cold, ff_cold) | extracted core | met |
+| Noise figure (stretch) | at most 15 dB | 34.0 dB | extracted core | missed, listed |
+| Input P1dB (stretch) | at least -30 dBm | -26.0 dBm on the extracted core, -31.5 dBm on the schematic | extracted core; schematic core | met on the extracted core, missed on the schematic that the row names |
+| Core bandwidth, signoff/core.toml | 30 to 120 MHz | 65.2 to 89.6 MHz (ss_cold, ff_cold) | extracted core | met |
 
 The Source column says which netlist each figure was simulated on. signoff's own table
 (build/signoff/betal/spec/table.md) labels every transistor row of this configuration "met on the
 schematic", because its kind (models) has no drawn cells, even where the run simulated the
 project's extraction of the core; the run folder's cells.spice shows which netlist went in.
 
-The supply bench trims the filter by the same AC search as the filter bench and prints the tank's
-common-mode gain from vdd beside the rejection. It is -30.4 to -32.5 dB over the 30 samples at tt
-in that run, where a scratch copy of the bench gave -9.3 dB before the core's vbp and vbcg lines
-got their bypass capacitors.
+The supply bench runs on the drawn core and on a schematic copy of the core. Each trims the filter
+by the same AC search as the filter bench and prints the tank's common-mode gain from vdd beside
+the rejection: -22.5 to -24.2 dB on the drawn core and -17.4 to -19.2 dB on the schematic over
+the 30 samples at every corner in that run. X's source runs from a supply filtered inside each
+gyrator, the tails carry capacitors to vss and the M1 gates share a node that follows the tank's
+common mode, so the rejection holds on both netlists without cancelling the wiring's couplings
+(design notes, supply rejection on the schematic).
+
+The compression row names the schematic, and it is met only on the drawn core: `signoff sim
+signoff/betal.toml compression --corner tt --schematic` on commit 2b42af1 gives -31.5 dBm, with
+the schematic core at trim code 6, against -26.0 dBm on the drawn core in the CI run.
 
 In the same run `signoff run signoff/core.toml` (the core drawn, every other block schematic) gave
 SIGNOFF PASS: DRC clean in Magic and KLayout, LVS matched in netgen and the planted Q-cell wiring
-slip caught. Its area figure is 54,960 um^2. The three planted faults of signoff/betal.toml were
-caught: the uncrossed Q cell takes the bandwidth to 204 to 244 MHz, dac[3] and dac[4] swapped
-take the model's error to 14.1 to 17.4 %, and the inverted count compare fails 139 checks of the
+slip caught. Its area figure is 64,557 um^2. The three planted faults of signoff/betal.toml were
+caught: the uncrossed Q cell takes the bandwidth to 192.8 to 237.6 MHz, dac[3] and dac[4] swapped
+take the model's error to 14.1 to 17.3 %, and the inverted count compare fails 139 checks of the
 logic bench.
 
 ![Filter response](doc/filter_response.png)
@@ -80,20 +89,30 @@ logic bench.
 ![Core layout](doc/core_layout.png)
 
 The calibration oscillation is held by a regulated calibration cell whose amplitude detectors sit
-behind a preamp, and TARGET is computed in betal_cal from the design offset d = -2.57 %, the
+behind a preamp, and TARGET is computed in betal_cal from the design offset d = -2.65 %, the
 middle of the offsets the startup bench gives on the drawn core over codes, corners and their
 crossings, and half a mid-range LSB. The headroom bench prints the headroom in each mode and the device that sets it,
 and the cal bench prints the div_clk period spread inside each counting window. The crossings of
-the corners were run once on the schematic and once more on the drawn core after the supply
-work, outside CI: at ss and ff with the passives against the transistors, at ss, 85 C, 1.62 V and
-at sf and fs, every row held, with supply rejection at least 33.3 dB in the worst of 30 samples
-and the centre within 2.91 % over 8 mismatch samples at both cold crossings (design notes,
-Crossings).
+the corners (ss and ff with the passives against the transistors, ss at 85 C and 1.62 V with
+passives low, sf and fs) were run outside CI on the schematic, on the drawn core after the supply
+bypass, and on the drawn core of commit 2b42af1. In that last run every row held in the nominal
+runs, and supply rejection was at least 39.5 dB on the drawn core and 36.9 dB on the schematic
+in the worst of 30 samples. Over 8 mismatch samples of the cal bench the centre stayed within
+3.49 % at ff, -40 C, 1.98 V, but one sample at ss, -40 C, 1.62 V with passives low ended 6.31 %
+high (5.46 % by a fit of its ring): its amplitude loop held 50 mV a side where the nominal run
+holds 38, and the calibration oscillation ran 7.6 % under the filter centre. No row runs mismatch
+at a crossing; the case is open in the design notes (Crossings), beside the cal bench's ring
+baseline, which it averages while the calibration ring still dies and which moves its centre
+reading by up to 2.2 % in the runs read; the worst mismatch sample at tt, 3.81 % in the table, is
+1.98 % by the fit (Benches and logic).
 
-The model (`make records`, commit 0647c27) puts 100 % of 10,000 mismatch draws within 4 % of
-915 MHz after calibration, with a 3-sigma spread of -1.89 to +1.85 % about the mean. Calibrated at
--40 C or 85 C and then held, the centre stays within 2.75 % of 915 MHz across the temperature
-range. Its noise figure of 33.6 dB at tt agrees with the noise bench's 33.7 dB.
+The model (`make records`, commit 2b42af1) puts 99.99 % of 10,000 mismatch draws within 4 % of
+915 MHz after calibration, with a mean of +0.45 %, a 3-sigma spread of -2.41 to +3.31 % and a
+worst draw of 4.07 %. The offset at code 16 has a sigma of 0.77 % over the startup bench's 10
+samples, against 0.385 % on the core before the supply repair (commit 0647c27). Calibrated at
+-40 C or 85 C and then held, with the supply at 1.8 V throughout, the centre stays within 2.43 % of
+915 MHz across the temperature range. Its noise figure of 33.7 dB at tt agrees with the noise
+bench's 34.0 dB.
 
 ## Ports
 
@@ -123,9 +142,12 @@ div_clk output feeds the logic.
 | done | 1 | cal_en and mute low, q = q_code, done high |
 | total | 118 (2.36 us) | |
 
-TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -2.57 % (the design offset
+TARGET is 146.4 x (1 + d) x (1 + h) half-cycles, rounded down, with d = -2.65 % (the design offset
 of the calibration oscillation) and h = 0.73 % (half the step from code 16 to 17). The start step is
 12 cycles and mute rises 6 cycles before the first window, so the sequence takes 118 cycles.
+
+The code found is held until the next reset, so the centre follows any later change of supply or
+temperature. Calibrate again, by pulsing rst_n, after the supply moves to a new level.
 
 ## Building and checking
 
@@ -161,9 +183,11 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 | flow bench in that run (OpenROAD flow on two cores, then the gate-level run) | 2.1 minutes |
 | cal bench at tt on the extracted core, one thread, beside one other run, the bench of b5a5898 on commit d8ea2da, 05:05 to 05:13 UTC | 7.8 minutes |
 | `make records` on commit 0647c27, beside the rest of `make plots`, 07:12 to 07:26 UTC | 14 minutes |
+| `make plots` on commit 2b42af1, beside crossing runs, 2026-12-25 16:43 to 17:30 UTC | 47 minutes, 25 of them `make records`; not a timing |
 | `bash .ci/run` as above on commit b5a5898 (05:15 to 05:41 UTC), before the model, the flow and the new logic bench | 25.8 minutes |
 | `bash .ci/run` in a clean clone with an empty HOME on commit 8b4e1f8, 2026-12-24 17:17 to 17:59 UTC, beside three mismatch cal runs of the crossings for its first 23 minutes | 41.6 minutes, not a timing of CI, with both verdicts SIGNOFF PASS |
 | `bash .ci/run` in a clean clone with an empty HOME on commit 335eece, which differs from 8b4e1f8 only in docs, 8 cores, nothing else running, 2026-12-24 18:10 to 18:41 UTC | 30.3 minutes (146 tests), both verdicts SIGNOFF PASS, every figure as in the run of 8b4e1f8 but one step-decay sample in the fourth digit |
+| `bash .ci/run` in a clean clone with an empty HOME on commit 2b42af1, 2026-12-25 15:02 to 15:41 UTC, beside the build of a scratch copy and one compression run for its first 4 minutes | 39.1 minutes (146 tests), both verdicts SIGNOFF PASS; the supply rows then stood before the mismatch row and delayed its cal runs (design notes, CI time) |
 
 The CI run of 8b4e1f8 ended in SIGNOFF PASS for signoff/betal.toml, where the runs before it
 gave SIGNOFF OPEN on the supply rejection row, and in SIGNOFF PASS for signoff/core.toml. The 15
