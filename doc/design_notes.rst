@@ -782,8 +782,17 @@ CI time over the plan
    minutes for the 15), and the two new supply rows (270 runs, 28.5 CPU minutes) stood before the
    mismatch row in signoff/betal.toml, so its eight cal runs started at 17.5 minutes instead of
    when the first cal runs ended at 11, and the carrier and no-reference runs, after them, ran
-   for the last 4 minutes with nothing beside them. The supply rows now follow the cal rows, so that their short runs fill the workers beside
-   the long ones.
+   for the last 4 minutes with nothing beside them. The supply rows now follow the cal rows, so
+   that their short runs fill the workers beside the long ones.
+
+   The clean-clone CI run of commit 3f2765f, with that order and nothing else running
+   (2026-12-25, 17:34 to 18:19 UTC), started the mismatch cal runs at 18.5 minutes, as the first
+   ones ended, and took 44.4 minutes. Its first five cal runs took 17 to 19 minutes each against
+   10 to 11 in the run of 2b42af1, the mismatch runs then 11 to 12, and the startup and step runs
+   of the same minutes were 1.2 to 1.6 times slower than in that run, on the same netlists, so
+   the machine ran slower. Whether the new order brings CI under 35 minutes at the speed of the
+   run of 2b42af1 is not shown. CI time is over the plan in both runs (open): the 15 cal runs on
+   the repaired core take 149 CPU minutes there, against 120 before it.
 
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both
@@ -919,8 +928,8 @@ Ring baseline averaged while the calibration ring dies (open)
    read 940.7 to 986.5 MHz. A fit of the same ring with a decaying sinusoid and a constant
    (scratch script on the run's cal_run.txt) gives 933.1 MHz (1.98 %) for sample 4, 933.4 MHz
    for sample 7 (read 937.0) and 909.3 MHz (0.62 %) for the nominal run (read 902.5 MHz, 1.36 %).
-   In the crossing runs (Crossings) the largest difference is 2.2 %, sample 4 at ff, -40 C, 1.98 V with
-   passives high (read 947.0 MHz, fit 926.8 MHz).
+   In the crossing runs (Crossings) the largest difference is 2.2 %, sample 4 at ff, -40 C,
+   1.98 V with passives high (read 947.0 MHz, fit 926.8 MHz).
    Starting the average after the calibration ring has died would remove the bias. The bench is
    unchanged, so the rows still judge the crossing reading.
 
