@@ -790,9 +790,12 @@ CI time over the plan
    ones ended, and took 44.4 minutes. Its first five cal runs took 17 to 19 minutes each against
    10 to 11 in the run of 2b42af1, the mismatch runs then 11 to 12, and the startup and step runs
    of the same minutes were 1.2 to 1.6 times slower than in that run, on the same netlists, so
-   the machine ran slower. Whether the new order brings CI under 35 minutes at the speed of the
-   run of 2b42af1 is not shown. CI time is over the plan in both runs (open): the 15 cal runs on
-   the repaired core take 149 CPU minutes there, against 120 before it.
+   the machine ran slower. The clean-clone CI run of commit 41ec5e3, which differs from 3f2765f
+   only in the README, took 32.6 minutes (18:28 to 19:01 UTC, nothing else running), with its
+   first five cal runs at 8.3 to 9.1 minutes and the same figures. With the new order CI stays
+   under the plan's 35 minutes at that speed of the machine, and not at the speed of the run of
+   3f2765f; the 15 cal runs on the repaired core take 149 CPU minutes in the run of 2b42af1,
+   against 120 before it, so the margin is small.
 
 Tank risers drawn on the wrong side
    The core script took the calibration cell's tankp x, which is negative, as a distance, so both

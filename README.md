@@ -189,6 +189,7 @@ corner, run `signoff sim signoff/betal.toml BENCH --corner tt`.
 | `bash .ci/run` in a clean clone with an empty HOME on commit 335eece, which differs from 8b4e1f8 only in docs, 8 cores, nothing else running, 2026-12-24 18:10 to 18:41 UTC | 30.3 minutes (146 tests), both verdicts SIGNOFF PASS, every figure as in the run of 8b4e1f8 but one step-decay sample in the fourth digit |
 | `bash .ci/run` in a clean clone with an empty HOME on commit 2b42af1, 2026-12-25 15:02 to 15:41 UTC, beside the build of a scratch copy and one compression run for its first 4 minutes | 39.1 minutes (146 tests), both verdicts SIGNOFF PASS; the supply rows then stood before the mismatch row and delayed its cal runs (design notes, CI time) |
 | `bash .ci/run` in a clean clone with an empty HOME on commit 3f2765f (the supply rows after the cal rows, and docs), nothing else running, 2026-12-25 17:34 to 18:19 UTC | 44.4 minutes (146 tests), over the plan's 35, both verdicts SIGNOFF PASS, every figure as in the run of 2b42af1 but three values in the fifth digit; its first five cal runs took 17 to 19 minutes each (design notes, CI time) |
+| `bash .ci/run` in a clean clone with an empty HOME on commit 41ec5e3, which adds only the row above, nothing else running, 2026-12-25 18:28 to 19:01 UTC | 32.6 minutes (146 tests), both verdicts SIGNOFF PASS, the same figures; its first five cal runs took 8.3 to 9.1 minutes |
 
 The CI run of 8b4e1f8 ended in SIGNOFF PASS for signoff/betal.toml, where the runs before it
 gave SIGNOFF OPEN on the supply rejection row, and in SIGNOFF PASS for signoff/core.toml. The 15
