@@ -106,10 +106,10 @@ no periodic noise analysis.
 Gain and S11 at Q code 4 and the trim code, at the four locked corners, from the filter bench on
 the extracted core in ``make plots`` on commit 2b42af1.
 
-Supply rejection holds its limit with margin on both netlists. In the worst of 30 mismatch
-samples it is 38.8 dB on the extracted core (ff_cold) and 35.9 dB on the schematic core (ff_hot),
-against 30 dB, and the tank's common-mode gain from vdd is -22.5 to -24.2 dB on the extracted core
-and -17.4 to -19.2 dB on the schematic. The supply would reach X through the X source's own
+Supply rejection holds its limit with margin on both netlists. In the CI run of the table, in the
+worst of 30 mismatch samples, it is 38.8 dB on the extracted core (ff_cold) and 35.9 dB on the
+schematic core (ff_hot), against 30 dB, and the tank's common-mode gain from vdd is -22.5 to
+-24.2 dB on the extracted core and -17.4 to -19.2 dB on the schematic. The supply would reach X through the X source's own
 capacitance, where G_x amplifies it, so the X source and its bias diode run from a supply filtered
 inside each gyrator (about 356 ohm and 3.8 pF). The tails of the input pair and the Q cell carry
 capacitors to vss, the M1 gates of both gyrators share one node that follows the tank's common

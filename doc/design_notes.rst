@@ -141,7 +141,12 @@ Compression just under the stretch limit (open, attempt 1)
    With the tank level from the M2 replica, M2's output conductance fell and the gain at tt rose
    from 13.4 to 13.7 dB, so the input 1 dB compression point moved from -29.7 to -30.08 dBm
    (compression bench, tt, commit 912e8d2). A smaller input pair would buy it back at the cost
-   of noise figure, which is further from its own stretch limit.
+   of noise figure, which is further from its own stretch limit. On the core of commit 2b42af1
+   the schematic gives -31.5 dBm at trim code 6 (``signoff sim signoff/betal.toml compression
+   --corner tt --schematic``), and the drawn core, which trims higher with less gain (12.5 against
+   15.9 dB at tt), -26.0 dBm (clean-clone CI run of 2b42af1; the schematic gain from a scratch
+   filter run on the same commit). The row names the schematic, so it stays missed there; no
+   further attempt was made, since the row gates nothing.
 
 Calibration preamp pair in triode at ss_hot
    The calibration cell's preamp pair AP/AN kept 141 mV at ss_hot with the oscillation on, since
@@ -907,8 +912,10 @@ Design offset after the supply repair
    again with ``make tank-tables``.
 
 Calibration run after the supply repair
-   We read the DAC code, cal_en, mute, done and the differential tank voltage of the cal bench at
-   tt from the clean-clone CI run of commit 2b42af1. cal_en rises at 151 ns and mute at 270 ns;
+   We read the DAC code, cal_en, mute, done, div_clk and the differential tank voltage of the cal
+   bench at tt from the clean-clone CI run of commit 2b42af1, and X on both sides from the same
+   run deck (CI run of 3f36da0) with X added to its saved nodes, which ends the same way (code 15,
+   902.5 MHz). X swings 1.03 to 1.05 times the tank in every window. cal_en rises at 151 ns and mute at 270 ns;
    mute and cal_en fall with done at 2.45 us. In the five windows (codes 16, 8, 12, 14 and 15)
    the tank swings 39 to 45 mV a side. After the step from code 16 to 8 the swing falls from 44.8
    to 39.4 mV through window 2, and the div_clk period rises from 5.08 to 5.18 ns over the
